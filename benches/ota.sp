@@ -209,7 +209,7 @@ let vcmd = v(xc2.cmdrive)
 wrdata $outdir/ota_cmloop_ph2.txt vocm vcmd
 
 * slew
-tran 0.2n 2u
+tran 2n 2u
 let vod  = v(xst.outp) - v(xst.outn)
 let vocm = (v(xst.outp) + v(xst.outn))/2
 wrdata $outdir/ota_step.txt vod vocm
