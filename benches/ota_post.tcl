@@ -19,6 +19,13 @@ proc fail {message} {
     exit 1
 }
 
+# A figure that the data can't give, such as the margin of a loop that never
+# crosses unity. Its group is left out and the others are still printed, so
+# signoff fails that row for want of a value and still judges the rest.
+proc unmeasured {message} {
+    return -code error -errorcode {OTA UNMEASURED} $message
+}
+
 proc finite {word} {
     if {![string is double -strict $word]} {
         return 0
@@ -139,7 +146,7 @@ proc cdeg {a} {
 proc margin {what points} {
     lassign [lindex $points 0] frequency value
     if {[cabs $value] <= 1 || abs([cdeg $value]) >= 90} {
-        fail "$what: the loop gain does not start as a positive return ratio above unity"
+        unmeasured "$what: the loop gain does not start as a positive return ratio above unity"
     }
     set previous {}
     set found {}
@@ -147,7 +154,7 @@ proc margin {what points} {
         lassign $point frequency value
         set size [cabs $value]
         if {$size == 0} {
-            fail "$what: the loop gain is zero at $frequency Hz"
+            unmeasured "$what: the loop gain is zero at $frequency Hz"
         }
         set x [expr {log10($frequency)}]
         set y [expr {log10($size)}]
@@ -165,12 +172,12 @@ proc margin {what points} {
         set previous [list $x $y $phase]
     }
     if {$found eq ""} {
-        fail "$what: the loop gain never crosses unity"
+        unmeasured "$what: the loop gain never crosses unity"
     }
     foreach crossing $found {
         set angle [expr {[lindex $crossing 0] - 180}]
         if {$angle >= 90 || $angle <= -360} {
-            fail "$what: arg T is [format %.1f $angle] degrees at a crossover, too far from 0 to read a margin"
+            unmeasured "$what: arg T is [format %.1f $angle] degrees at a crossover, too far from 0 to read a margin"
         }
     }
     return [lindex [lsort -real -index 0 $found] 0]
@@ -212,10 +219,10 @@ proc gains {name} {
         set first [cabs [lrange [lindex $rows 0] $column $column+1]]
         set second [cabs [lrange [lindex $rows 1] $column $column+1]]
         if {$first == 0 || $second == 0} {
-            fail "$name: zero gain at the start of the sweep"
+            unmeasured "$name: zero gain at the start of the sweep"
         }
         if {abs(20*log10($first/$second)) > 0.1} {
-            fail "$name: the sweep does not start below the dominant pole"
+            unmeasured "$name: the sweep does not start below the dominant pole"
         }
         lappend result [expr {20*log10($first)}]
     }
@@ -227,7 +234,7 @@ proc unity {name} {
     foreach row [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi}] {
         set size [cabs [lrange $row 1 2]]
         if {$size == 0} {
-            fail "$name: zero gain at [lindex $row 0] Hz"
+            unmeasured "$name: zero gain at [lindex $row 0] Hz"
         }
         set x [expr {log10([lindex $row 0])}]
         set y [expr {log10($size)}]
@@ -237,7 +244,7 @@ proc unity {name} {
         }
         set previous [list $x $y]
     }
-    fail "$name: the open-loop gain never falls below unity"
+    unmeasured "$name: the open-loop gain never falls below unity"
 }
 
 # ---------------------------------------------------------------------------
@@ -258,7 +265,7 @@ proc level {rows from to} {
         }
     }
     if {$count == 0} {
-        fail "ota_step.txt has no samples between $from and $to s"
+        unmeasured "ota_step.txt has no samples between $from and $to s"
     }
     return [expr {$sum/$count}]
 }
@@ -280,7 +287,7 @@ proc crossing {rows after target rising} {
             set previous [list $time $value]
         }
     }
-    fail "ota_step.txt never reaches [format %.4g $target] V after $after s"
+    unmeasured "ota_step.txt never reaches [format %.4g $target] V after $after s"
 }
 
 # Slope of the differential output from 20 % to 80 % of each transition, in
@@ -295,13 +302,13 @@ proc slews {} {
     foreach start [list $first $second] from [lrange $levels 0 1] to [lrange $levels 1 2] {
         set span [expr {$to - $from}]
         if {abs($span) < 0.25} {
-            fail "ota_step.txt: a transition of [format %.3g $span] V is too small to slew"
+            unmeasured "ota_step.txt: a transition of [format %.3g $span] V is too small to slew"
         }
         set rising [expr {$span > 0}]
         set low [crossing $rows $start [expr {$from + 0.2*$span}] $rising]
         set high [crossing $rows $low [expr {$from + 0.8*$span}] $rising]
         if {$high <= $low} {
-            fail "ota_step.txt: no time between the 20 % and 80 % points"
+            unmeasured "ota_step.txt: no time between the 20 % and 80 % points"
         }
         lappend result [expr {0.6*abs($span)/($high - $low)*1e-6}]
     }
@@ -319,14 +326,62 @@ set folder $env(SIGNOFF_DIR)
 
 set op [scalars ota_op.txt {vcm_v vocm_gmid vocm_glo vocm_ghi vocm_ph1 vocm_ph2 iavdd vibias}]
 
-lassign [gains ota_gain.txt] gain_mid gain_lo gain_hi
-set ugf [unity ota_gain.txt]
+# Runs one group of measurements. Returns 0 and names the group on stderr when
+# the data can't give it; any other error stops the script.
+proc attempt {names script} {
+    if {[catch {uplevel #0 $script} message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {OTA UNMEASURED}} {
+            return -options $options $message
+        }
+        puts stderr "ota_post: not measured ([join $names {, }]): $message"
+        return 0
+    }
+    return 1
+}
 
-lassign [middlebrook ota_loop_ph1.txt] pm_ph1 fc_ph1
-lassign [middlebrook ota_loop_ph2.txt] pm_ph2 fc_ph2
-lassign [cmloop ota_cmloop_ph1.txt] cmpm_ph1 cmfc_ph1
-lassign [cmloop ota_cmloop_ph2.txt] cmpm_ph2 cmfc_ph2
+set figures {}
 
+# gain and unity-gain frequency
+if {[attempt {gain1_db gain1_cm_lo_db gain1_cm_mid_db gain1_cm_hi_db} {
+    lassign [gains ota_gain.txt] gain_mid gain_lo gain_hi
+}]} {
+    lappend figures \
+        gain1_db        [expr {min($gain_lo, $gain_mid, $gain_hi)}] \
+        gain1_cm_lo_db  $gain_lo \
+        gain1_cm_mid_db $gain_mid \
+        gain1_cm_hi_db  $gain_hi
+}
+if {[attempt ugf1_mhz {set ugf [unity ota_gain.txt]}]} {
+    lappend figures ugf1_mhz [expr {$ugf*1e-6}]
+}
+
+# differential loop, both phases
+if {[attempt {pm1_deg pm1_ph1_deg pm1_ph2_deg fc1_ph1_mhz fc1_ph2_mhz} {
+    lassign [middlebrook ota_loop_ph1.txt] pm_ph1 fc_ph1
+    lassign [middlebrook ota_loop_ph2.txt] pm_ph2 fc_ph2
+}]} {
+    lappend figures \
+        pm1_deg     [expr {min($pm_ph1, $pm_ph2)}] \
+        pm1_ph1_deg $pm_ph1 \
+        pm1_ph2_deg $pm_ph2 \
+        fc1_ph1_mhz [expr {$fc_ph1*1e-6}] \
+        fc1_ph2_mhz [expr {$fc_ph2*1e-6}]
+}
+
+# CMFB loop, both phases
+if {[attempt {cmpm1_deg cmpm1_ph1_deg cmpm1_ph2_deg cmfc1_ph1_mhz cmfc1_ph2_mhz} {
+    lassign [cmloop ota_cmloop_ph1.txt] cmpm_ph1 cmfc_ph1
+    lassign [cmloop ota_cmloop_ph2.txt] cmpm_ph2 cmfc_ph2
+}]} {
+    lappend figures \
+        cmpm1_deg     [expr {min($cmpm_ph1, $cmpm_ph2)}] \
+        cmpm1_ph1_deg $cmpm_ph1 \
+        cmpm1_ph2_deg $cmpm_ph2 \
+        cmfc1_ph1_mhz [expr {$cmfc_ph1*1e-6}] \
+        cmfc1_ph2_mhz [expr {$cmfc_ph2*1e-6}]
+}
+
+# output common mode, largest error over the rigs
 set error -1
 foreach key {vocm_gmid vocm_glo vocm_ghi vocm_ph1 vocm_ph2} {
     set offset [expr {abs([dict get $op $key] - [dict get $op vcm_v])}]
@@ -335,32 +390,22 @@ foreach key {vocm_gmid vocm_glo vocm_ghi vocm_ph1 vocm_ph2} {
         set vocm [dict get $op $key]
     }
 }
+lappend figures vocm1_v $vocm cm1_err_mv [expr {$error*1e3}]
 
-lassign [slews] slew_first slew_second
+# slew
+if {[attempt {sr1_v_per_us sr1_first_v_per_us sr1_second_v_per_us} {
+    lassign [slews] slew_first slew_second
+}]} {
+    lappend figures \
+        sr1_v_per_us        [expr {min($slew_first, $slew_second)}] \
+        sr1_first_v_per_us  $slew_first \
+        sr1_second_v_per_us $slew_second
+}
 
-set figures [list \
-    gain1_db            [expr {min($gain_lo, $gain_mid, $gain_hi)}] \
-    gain1_cm_lo_db      $gain_lo \
-    gain1_cm_mid_db     $gain_mid \
-    gain1_cm_hi_db      $gain_hi \
-    ugf1_mhz            [expr {$ugf*1e-6}] \
-    pm1_deg             [expr {min($pm_ph1, $pm_ph2)}] \
-    pm1_ph1_deg         $pm_ph1 \
-    pm1_ph2_deg         $pm_ph2 \
-    fc1_ph1_mhz         [expr {$fc_ph1*1e-6}] \
-    fc1_ph2_mhz         [expr {$fc_ph2*1e-6}] \
-    cmpm1_deg           [expr {min($cmpm_ph1, $cmpm_ph2)}] \
-    cmpm1_ph1_deg       $cmpm_ph1 \
-    cmpm1_ph2_deg       $cmpm_ph2 \
-    cmfc1_ph1_mhz       [expr {$cmfc_ph1*1e-6}] \
-    cmfc1_ph2_mhz       [expr {$cmfc_ph2*1e-6}] \
-    vocm1_v             $vocm \
-    cm1_err_mv          [expr {$error*1e3}] \
-    sr1_v_per_us        [expr {min($slew_first, $slew_second)}] \
-    sr1_first_v_per_us  $slew_first \
-    sr1_second_v_per_us $slew_second \
-    iavdd1_ua           [expr {[dict get $op iavdd]*1e6}] \
-    vibias1_v           [dict get $op vibias]]
+# supply and bias pin
+lappend figures \
+    iavdd1_ua [expr {[dict get $op iavdd]*1e6}] \
+    vibias1_v [dict get $op vibias]
 
 foreach {name value} $figures {
     if {![finite $value]} {

@@ -193,11 +193,21 @@ test ota_post-fail-3 {a non-finite operating point value fails} -body {
         [string match {*iavdd*} [dict get $result message]]
 } -result {1 0 1}
 
-test ota_post-fail-4 {a loop gain that never crosses unity fails} -body {
+test ota_post-fail-4 {a loop gain that never crosses unity leaves out its margin only} -body {
     set result [post nocross]
-    list [expr {[dict get $result code] != 0}] [dict size [dict get $result figures]] \
-        [string match {*never crosses unity*} [dict get $result message]]
-} -result {1 0 1}
+    set figures [dict get $result figures]
+    list [dict get $result code] [dict exists $figures pm1_deg] [dict exists $figures fc1_ph1_mhz] \
+        [dict exists $figures gain1_db] [dict exists $figures cm1_err_mv] \
+        [string match {*not measured (pm1_deg*never crosses unity*} [dict get $result message]]
+} -result {0 0 0 1 1 1}
+
+test ota_post-fail-6 {an open CMFB loop leaves out its margin and reports the common mode} -body {
+    set result [post cmopen]
+    set figures [dict get $result figures]
+    list [dict get $result code] [dict exists $figures cmpm1_deg] [figure $result cm1_err_mv] \
+        [figure $result vocm1_v] [dict exists $figures pm1_deg] \
+        [string match {*not measured (cmpm1_deg*above unity*} [dict get $result message]]
+} -result {0 0 1200 2.85 1 1}
 
 test ota_post-fail-5 {a missing operating point file fails} -body {
     set result [post base ota_op.txt]

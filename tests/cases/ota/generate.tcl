@@ -224,3 +224,22 @@ foreach f [grid] {
     lappend lines [row [list $f {*}[cneg $t] 1 0 -1e30 0 1 0]]
 }
 save nocross ota_loop_ph1.txt $lines
+
+# open CMFB loop: the outputs do not follow VCM, so T = H/(1 - H) stays far
+# below unity, and the output common mode sits 1.2 V off VCM
+file mkdir [file join $here cmopen]
+foreach name {ota_cmloop_ph1.txt ota_cmloop_ph2.txt} {
+    set lines [list [header {frequency vocm vocm vcmd vcmd}]]
+    foreach f [grid] {
+        lappend lines [row [list $f 1e-3 0 1 0]]
+    }
+    save cmopen $name $lines
+}
+opfile cmopen
+set channel [open [file join $here cmopen ota_op.txt]]
+set text [read $channel]
+close $channel
+regsub {vocm_ph2 = \S+} $text {vocm_ph2 = 2.850000000000e+00} text
+set channel [open [file join $here cmopen ota_op.txt] w]
+puts -nonewline $channel $text
+close $channel
