@@ -13,28 +13,8 @@ set here [file dirname [file normalize [info script]]]
 # helpers
 # ---------------------------------------------------------------------------
 
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
-}
+source [file join $here .. .. .. benches complex.tcl]
 
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {$br*$br + $bi*$bi}]
-    return [list [expr {($ar*$br + $ai*$bi)/$size}] [expr {($ai*$br - $ar*$bi)/$size}]]
-}
-
-proc cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc cneg {a} {
-    return [list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]]
-}
-
-# Frequencies from 1 Hz to 1 GHz, twenty a decade like the deck.
 proc grid {} {
     set result {}
     for {set k 0} {$k <= 180} {incr k} {

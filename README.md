@@ -29,6 +29,7 @@ The flow needs the following tools on PATH, with the IHP SG13G2 kit under $PDK_R
 | netgen    | LVS, called by signoff                                              |
 | klayout   | The kit's DRC deck, called by signoff                               |
 | tclsh     | Tests, bench post scripts and the project's own checks, with tcllib |
+| python    | $PYTHON_EXE with the klayout module, which adds rppd's EXTBlock to each written GDS |
 
 ## 3. Repository
 
