@@ -75,10 +75,11 @@ and cmpm1_deg are the least of the two phases.
 
 The rows ota1_gain (at least 60 dB), ota1_pm (at least 60 degrees), and the project rows ota1_cmfb_pm (at least 45
 degrees) and ota1_cm (at most 50 mV) are met at every corner. The supply current of 75 uA is within the 100 uA that
-the architecture allocates to this OTA. The unity-gain frequency follows gm1/(2π·Cc): with Cc = 0.94 pF the tt figure
-of 18.5 MHz means gm1 = 109 uS, or a gm/Id of 10.9 at 10 uA a side, which is in moderate inversion as expected for
-4/1 um units. The slew rate is the differential output's slope from 20 % to 80 % of a 0.5 V step and is limited by
-the second stage (20 uA into about 1.1 pF a side), well below the 21 V/us that the tail current gives in Cc.
+the architecture allocates to this OTA. The unity-gain frequency follows gm1/(2π·Cc). With Cc = 0.94 pF the tt figure of 18.5 MHz stands for gm1 = 109 uS,
+a gm/Id of 10.9 at 10 uA a side. The slew rate is the differential output's slope from 20 % to 80 % of a 0.5 V step.
+On the schematic at tt the rising side moved at 12.7 V/us and the falling side at 6.6 V/us, because the step's kick
+through Cf moves the output common mode and the CMFB then holds back the falling side. Both are below the 21 V/us
+that the tail current gives in Cc.
 
 The CMFB margin is read from the closed-loop response of the output common mode to VCM, T = H/(1 − H), because the
 CMFB senses the output pins inside the cell and no probe at the pins breaks its loop. On the schematic this read 0.3
