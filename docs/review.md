@@ -8,7 +8,7 @@ part that it waits for.
 
 | Finding | Subject | Test or run | State |
 |---|---|---|---|
-| 1 | CI over budget and over signoff's time-out | A benchmark of one extracted sndr record and of the whole CI run on 2 and 8 cores | Open. It waits for the extracted sdm2_core and the sndr bench. The CI wall time of the present run is given in the sdm2_ota1 report, section 4 |
+| 1 | CI over budget and over signoff's time-out | A benchmark of one extracted sndr record and of the whole CI run on 2 and 8 cores | Open. It waits for the extracted sdm2_core and the sndr bench. The CI wall time of the present run is given in the sdm2_ota1 report, section 5 |
 | 2 | Sampled kT/C noise sized from .noise | The noise bench at every corner, and one point against 2kT/Cs per side by hand | Open. It waits for the switches, Cs1 and the noise bench |
 | 3 | No DC operating point with a switched-capacitor CMFB | The ota bench prints the output common mode (vocm1_v, cm1_err_mv) at all five corners on the extracted sdm2_ota1, held by the project row ota1_cm. The fault ota1_cmfb_open moves the sense gates of both CMFB pairs to VCM and must fail ota1_cm | Covered by the ota bench and the fault ota1_cmfb_open in `signoff run signoff/sdm.toml` |
 | 4 | model_gap reads parameters that do not exist during the run | A missing, garbled and out-of-range parameter file each stop the model | Open. It waits for the behavioural model and the sndr bench |

@@ -95,3 +95,10 @@ the schematic, and signoff runs it on a copy of the project.
 | ota1_miller_half | Miller capacitors 25 × 12.5 um                 | ota1_pm | pm1_deg 56.6 at ff_cold and fs_hot, caught   |
 | ota1_tail_eighth | Tail mirror 1 unit in place of 8               | ota1_cm | cm1_err_mv 370 to 545, UGF 4.37 MHz and SR 2.3 to 3.5 V/us at tt, caught |
 | ota1_cmfb_open   | Sense gates of both CMFB pairs moved to VCM    | ota1_cm | cm1_err_mv 1593 at tt, caught                 |
+
+## 5. Run time
+
+A run of .ci/run on a clean clone of commit 1a0c73a, held to 2 of the machine's 8 cores, ended SIGNOFF OPEN after
+18 min 32 s. Of that, the three faults of this cell took 848 s, the ota bench at five corners 259 s and DRC 94 s.
+The faults rerun the ota bench on extracted copies at every corner, and ota1_tail_eighth is the slowest of them
+because its slew transient runs with one eighth of the tail current.
