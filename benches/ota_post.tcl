@@ -323,30 +323,21 @@ if {[attempt ugf1_mhz {set ugf [unity ota_gain.txt]}]} {
     lappend figures ugf1_mhz [expr {$ugf*1e-6}]
 }
 
-# differential loop, both phases
-if {[attempt {pm1_deg pm1_ph1_deg pm1_ph2_deg fc1_ph1_mhz fc1_ph2_mhz} {
-    lassign [middlebrook ota_loop_ph1.txt] pm_ph1 fc_ph1
-    lassign [middlebrook ota_loop_ph2.txt] pm_ph2 fc_ph2
-}]} {
-    lappend figures \
-        pm1_deg     [expr {min($pm_ph1, $pm_ph2)}] \
-        pm1_ph1_deg $pm_ph1 \
-        pm1_ph2_deg $pm_ph2 \
-        fc1_ph1_mhz [expr {$fc_ph1*1e-6}] \
-        fc1_ph2_mhz [expr {$fc_ph2*1e-6}]
-}
-
-# CMFB loop, both phases
-if {[attempt {cmpm1_deg cmpm1_ph1_deg cmpm1_ph2_deg cmfc1_ph1_mhz cmfc1_ph2_mhz} {
-    lassign [cmloop ota_cmloop_ph1.txt] cmpm_ph1 cmfc_ph1
-    lassign [cmloop ota_cmloop_ph2.txt] cmpm_ph2 cmfc_ph2
-}]} {
-    lappend figures \
-        cmpm1_deg     [expr {min($cmpm_ph1, $cmpm_ph2)}] \
-        cmpm1_ph1_deg $cmpm_ph1 \
-        cmpm1_ph2_deg $cmpm_ph2 \
-        cmfc1_ph1_mhz [expr {$cmfc_ph1*1e-6}] \
-        cmfc1_ph2_mhz [expr {$cmfc_ph2*1e-6}]
+# differential and CMFB loops, both phases
+foreach {margin crossover measure stem} {
+    pm1   fc1   middlebrook ota_loop
+    cmpm1 cmfc1 cmloop      ota_cmloop
+} {
+    set names [list ${margin}_deg ${margin}_ph1_deg ${margin}_ph2_deg ${crossover}_ph1_mhz ${crossover}_ph2_mhz]
+    if {[attempt $names {
+        lassign [$measure ${stem}_ph1.txt] phase1 frequency1
+        lassign [$measure ${stem}_ph2.txt] phase2 frequency2
+    }]} {
+        foreach name $names value [list [expr {min($phase1, $phase2)}] $phase1 $phase2 \
+                                        [expr {$frequency1*1e-6}] [expr {$frequency2*1e-6}]] {
+            lappend figures $name $value
+        }
+    }
 }
 
 # output common mode, largest error over the rigs
