@@ -43,7 +43,7 @@ The following table gives the folders of the repository.
 | benches/    | ngspice decks and their Tcl post scripts                        |
 | signoff/    | sdm.toml, the locked limits copies and the open items (pending) |
 | tests/      | tclsh tests, own cases, planted faults (tests/faults)           |
-| docs/       | Design notes, review table and reports                          |
+| doc/        | Design notes, review table (design_review.rst) and cell reports  |
 
 Build output stays in build/, which is not committed. `make lock` copies the locked specification into signoff/; CI
 does not run it.
