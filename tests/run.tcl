@@ -31,7 +31,8 @@ foreach file [lsort [glob -nocomplain -directory [file join $root tests] *.test]
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s f]} {
             set total [list $t $p $s $f]
         }
-        if {[regexp {^==== (\S+) .*FAILED} $line -> test]} {
+        # tcltest opens and closes each failure with a ==== line
+        if {[regexp {^==== (\S+) .*FAILED} $line -> test] && $test ni $failures} {
             lappend failures $test
         }
     }

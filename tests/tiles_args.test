@@ -32,27 +32,27 @@ set mirror {-type nmos -w 1 -l 0.45 -ratios {in 1 out 4} -wc 1 -lc 0.45}
 # pair
 # ---------------------------------------------------------------------------
 
-test tiles_args-pair-1 {nmos at the kit minimum passes} -body {
-    dict get [tiles::pair_args p -type nmos -w 0.15 -l 0.45 -units 2] w
-} -result 150
+test tiles_args-pair-1 {nmos at the model minimum passes} -body {
+    dict get [tiles::pair_args p -type nmos -w 0.3 -l 0.45 -units 2] w
+} -result 300
 
-test tiles_args-pair-2 {nmos width just under the kit minimum} -body {
-    set m [refused tiles::pair_args p -type nmos -w 0.145 -l 0.45 -units 2]
-    list [names $m -w {under the minimum width 0.15 um of sg13_hv_nmos}] $m
+test tiles_args-pair-2 {nmos width just under the model minimum} -body {
+    set m [refused tiles::pair_args p -type nmos -w 0.295 -l 0.45 -units 2]
+    list [names $m -w {under the hv model range 0.30 to 10 um of sg13_hv_nmos}] $m
 } -match glob -result {1 *}
 
-test tiles_args-pair-3 {pmos width from the brief's example} -body {
-    refused tiles::pair_args p -type pmos -w 0.12 -l 0.4 -units 2
-} -result {tiles::pair: -w 0.12 is under the minimum width 0.15 um of sg13_hv_pmos}
+test tiles_args-pair-3 {pmos width of the old kit minimum} -body {
+    refused tiles::pair_args p -type pmos -w 0.15 -l 0.4 -units 2
+} -result {tiles::pair: -w 0.15 is under the hv model range 0.30 to 10 um of sg13_hv_pmos}
 
-test tiles_args-pair-4 {nmos length just under the kit minimum} -body {
+test tiles_args-pair-4 {nmos length just under the model minimum} -body {
     set m [refused tiles::pair_args p -type nmos -w 1 -l 0.445 -units 2]
-    names $m -l {under the minimum length 0.45 um of sg13_hv_nmos}
+    names $m -l {under the hv model range 0.45 to 10 um of sg13_hv_nmos}
 } -result 1
 
-test tiles_args-pair-5 {pmos length at and under the kit minimum} -body {
+test tiles_args-pair-5 {pmos length at and under the model minimum} -body {
     list [dict get [tiles::pair_args p -type pmos -w 1 -l 0.4 -units 2] l] \
-         [names [refused tiles::pair_args p -type pmos -w 1 -l 0.395 -units 2] -l {minimum length 0.4 um}]
+         [names [refused tiles::pair_args p -type pmos -w 1 -l 0.395 -units 2] -l {under the hv model range 0.40 to 10 um}]
 } -result {400 1}
 
 test tiles_args-pair-6 {off the 5 nm grid} -body {
@@ -121,18 +121,17 @@ test tiles_args-pair-19 {option given twice} -body {
 # ---------------------------------------------------------------------------
 
 test tiles_args-mirror-1 {unit at its minimum passes} -body {
-    set p [tiles::mirror_args m -type pmos -w 0.3 -l 0.4 -ratios {a 1} -wc 0.3 -lc 0.4]
+    set p [tiles::mirror_args m -type pmos -w 0.6 -l 0.4 -ratios {a 1} -wc 0.6 -lc 0.4]
     list [dict get $p w] [dict get $p wc] [dict get $p ratios]
-} -result {300 300 {a 1}}
+} -result {600 600 {a 1}}
 
 test tiles_args-mirror-2 {unit width just under two minimum fingers} -body {
-    names [refused tiles::mirror_args m -type nmos -w 0.29 -l 0.45 -ratios {a 1} -wc 1 -lc 0.45] \
-        -w {under the minimum width 0.3 um of a unit}
-} -result 1
+    refused tiles::mirror_args m -type pmos -w 0.59 -l 0.4 -ratios {a 1} -wc 1 -lc 0.4
+} -result {tiles::mirror: -w 0.59 gives fingers of 0.295 um, under the hv model range 0.30 to 10 um of sg13_hv_pmos}
 
 test tiles_args-mirror-3 {cascode width just under two minimum fingers} -body {
-    names [refused tiles::mirror_args m -type nmos -w 1 -l 0.45 -ratios {a 1} -wc 0.29 -lc 0.45] \
-        -wc {under the minimum width 0.3 um}
+    names [refused tiles::mirror_args m -type nmos -w 1 -l 0.45 -ratios {a 1} -wc 0.59 -lc 0.45] \
+        -wc {-wc 0.59 gives fingers of 0.295 um, under the hv model range 0.30 to 10 um of sg13_hv_nmos}
 } -result 1
 
 test tiles_args-mirror-4 {unit width off the 10 nm grid of two fingers} -body {
@@ -144,9 +143,9 @@ test tiles_args-mirror-5 {width off the 5 nm grid} -body {
     refused tiles::mirror_args m -type nmos -w 1.0025 -l 0.45 -ratios {a 1} -wc 1 -lc 0.45
 } -result {tiles::mirror: -w 1.0025 is off the 5 nm grid}
 
-test tiles_args-mirror-6 {lengths just under the kit minimum} -body {
-    list [names [refused tiles::mirror_args m -type nmos -w 1 -l 0.445 -ratios {a 1} -wc 1 -lc 0.45] -l {minimum length 0.45}] \
-         [names [refused tiles::mirror_args m -type pmos -w 1 -l 0.4 -ratios {a 1} -wc 1 -lc 0.395] -lc {minimum length 0.4}]
+test tiles_args-mirror-6 {lengths just under the model minimum} -body {
+    list [names [refused tiles::mirror_args m -type nmos -w 1 -l 0.445 -ratios {a 1} -wc 1 -lc 0.45] -l {under the hv model range 0.45 to}] \
+         [names [refused tiles::mirror_args m -type pmos -w 1 -l 0.4 -ratios {a 1} -wc 1 -lc 0.395] -lc {under the hv model range 0.40 to}]
 } -result {1 1}
 
 test tiles_args-mirror-7 {ratio of zero} -body {
@@ -196,6 +195,18 @@ test tiles_args-mirror-16 {non-number cascode length} -body {
     names [refused tiles::mirror_args m -type nmos -w 1 -l 0.45 -ratios {a 1} -wc 1 -lc x] -lc {not a number}
 } -result 1
 
+test tiles_args-mirror-17 {shields are off unless asked for} -body {
+    list [dict get [tiles::mirror_args m {*}$mirror] shields] \
+         [dict get [tiles::mirror_args m {*}$mirror -shields 0] shields] \
+         [dict get [tiles::mirror_args m {*}$mirror -shields 1] shields]
+} -result {0 0 1}
+
+test tiles_args-mirror-18 {shields other than 0 or 1} -body {
+    list [names [refused tiles::mirror_args m {*}$mirror -shields 2] -shields {not one of 0, 1}] \
+         [names [refused tiles::mirror_args m {*}$mirror -shields yes] -shields {not one of 0, 1}] \
+         [names [refused tiles::mirror_args m {*}$mirror -shields {}] -shields {not one of 0, 1}]
+} -result {1 1 1}
+
 # ---------------------------------------------------------------------------
 # mirror unit order
 # ---------------------------------------------------------------------------
@@ -238,21 +249,21 @@ test tiles_args-order-4 {odd counts stay within one slot of the centre} -body {
 # device
 # ---------------------------------------------------------------------------
 
-test tiles_args-device-1 {nmos at the kit minimum passes} -body {
-    set p [tiles::device_args d -type nmos -w 0.15 -l 0.45]
+test tiles_args-device-1 {nmos at the model minimum passes} -body {
+    set p [tiles::device_args d -type nmos -w 0.3 -l 0.45]
     list [dict get $p w] [dict get $p l] [dict get $p nf]
-} -result {150 450 1}
+} -result {300 450 1}
 
-test tiles_args-device-2 {nmos width just under the kit minimum} -body {
-    names [refused tiles::device_args d -type nmos -w 0.14 -l 0.45] -w {under the minimum width 0.15 um of sg13_hv_nmos}
+test tiles_args-device-2 {nmos width just under the model minimum} -body {
+    names [refused tiles::device_args d -type nmos -w 0.295 -l 0.45] -w {under the hv model range 0.30 to 10 um of sg13_hv_nmos}
 } -result 1
 
-test tiles_args-device-3 {finger just under the kit minimum} -body {
-    names [refused tiles::device_args d -type pmos -w 0.28 -l 0.4 -nf 2] -w {-w 0.28 over -nf 2 gives fingers of 0.14 um, which is under the minimum width 0.15 um of sg13_hv_pmos}
-} -result 1
+test tiles_args-device-3 {finger just under the model minimum} -body {
+    refused tiles::device_args d -type pmos -w 0.58 -l 0.4 -nf 2
+} -result {tiles::device: -w 0.58 over -nf 2 gives fingers of 0.29 um, under the hv model range 0.30 to 10 um of sg13_hv_pmos}
 
-test tiles_args-device-4 {pmos length just under the kit minimum} -body {
-    names [refused tiles::device_args d -type pmos -w 1 -l 0.39] -l {under the minimum length 0.4 um of sg13_hv_pmos}
+test tiles_args-device-4 {pmos length just under the model minimum} -body {
+    names [refused tiles::device_args d -type pmos -w 1 -l 0.39] -l {under the hv model range 0.40 to 10 um of sg13_hv_pmos}
 } -result 1
 
 test tiles_args-device-5 {finger off the 10 nm grid of the kit generator} -body {
@@ -268,7 +279,7 @@ test tiles_args-device-7 {off the 5 nm grid} -body {
 } -result {tiles::device: -w 1.0025 is off the 5 nm grid}
 
 test tiles_args-device-8 {fingers from 1 to 64} -body {
-    list [dict get [tiles::device_args d -type nmos -w 12.8 -l 0.45 -nf 64] nf] \
+    list [dict get [tiles::device_args d -type nmos -w 19.2 -l 0.45 -nf 64] nf] \
          [names [refused tiles::device_args d -type nmos -w 1 -l 0.45 -nf 0] -nf {under the minimum of 1}] \
          [names [refused tiles::device_args d -type nmos -w 1 -l 0.45 -nf 65] -nf {over the maximum of 64}]
 } -result {64 1 1}
@@ -303,6 +314,74 @@ test tiles_args-device-14 {zero and negative sizes} -body {
     list [names [refused tiles::device_args d -type cmim -w 0 -l 5] -w {must be positive}] \
          [names [refused tiles::device_args d -type rppd -w 1 -l -5] -l {must be positive}]
 } -result {1 1}
+
+# ---------------------------------------------------------------------------
+# hv model range of every MOS generator
+# ---------------------------------------------------------------------------
+
+# Each line: generator, type, option, the lower end, a value just under it,
+# the upper end and a value just over it.  A mirror unit and a device of
+# -nf 2 are two fingers, so their widths are twice the finger range.
+set ranges {
+    pair   nmos -w  {0.3 0.295 10 10.005}
+    pair   nmos -l  {0.45 0.445 10 10.005}
+    pair   pmos -w  {0.3 0.295 10 10.005}
+    pair   pmos -l  {0.4 0.395 10 10.005}
+    mirror nmos -w  {0.6 0.59 20 20.01}
+    mirror nmos -wc {0.6 0.59 20 20.01}
+    mirror nmos -l  {0.45 0.445 10 10.005}
+    mirror nmos -lc {0.45 0.445 10 10.005}
+    mirror pmos -w  {0.6 0.59 20 20.01}
+    mirror pmos -wc {0.6 0.59 20 20.01}
+    mirror pmos -l  {0.4 0.395 10 10.005}
+    mirror pmos -lc {0.4 0.395 10 10.005}
+    device nmos -w  {0.3 0.295 10 10.005}
+    device nmos -l  {0.45 0.445 10 10.005}
+    device pmos -w  {0.3 0.295 10 10.005}
+    device pmos -l  {0.4 0.395 10 10.005}
+    device2 nmos -w {0.6 0.59 20 20.01}
+    device2 pmos -w {0.6 0.59 20 20.01}
+}
+
+# Arguments of GENERATOR for TYPE with OPTION set to VALUE.
+proc range_args {generator type option value} {
+    set l [expr {$type eq "nmos" ? 0.45 : 0.4}]
+    switch $generator {
+        pair    {set arguments [dict create -type $type -w 1 -l $l -units 2]}
+        mirror  {set arguments [dict create -type $type -w 1 -l $l -ratios {a 1} -wc 1 -lc $l]}
+        device  {set arguments [dict create -type $type -w 1 -l $l]}
+        device2 {set arguments [dict create -type $type -w 1 -l $l -nf 2]}
+    }
+    dict set arguments $option $value
+    return $arguments
+}
+
+# 1 when the value passes, or the message names the option and the range.
+proc range_check {generator type option value side} {
+    set proc tiles::[string trimright $generator 2]_args
+    set message [refused $proc x {*}[range_args $generator $type $option $value]]
+    if {$side eq "in"} {
+        return [expr {$message eq "passed" ? 1 : $message}]
+    }
+    set dimension [string index $option 1]
+    set min [dict get {w,nmos 0.30 w,pmos 0.30 l,nmos 0.45 l,pmos 0.40} $dimension,$type]
+    set pattern "$side the hv model range $min to 10 um of sg13_hv_$type\$"
+    if {[names $message $option $pattern]} {
+        return 1
+    }
+    return $message
+}
+
+set index 0
+foreach {generator type option values} $ranges {
+    lassign $values low under high over
+    test tiles_args-range-[incr index] "$generator $type $option at and just past both ends of the model range" -body {
+        list [range_check $generator $type $option $low in] \
+             [range_check $generator $type $option $under under] \
+             [range_check $generator $type $option $high in] \
+             [range_check $generator $type $option $over over]
+    } -result {1 1 1 1}
+}
 
 # ---------------------------------------------------------------------------
 # ring
@@ -349,6 +428,28 @@ test tiles_args-wire-3 {diagonal segment and off-grid point} -body {
          [names [refused tiles::wire_args metal2 0.3 {0 0 1.0025 0}] 1.0025 {off the 5 nm grid}]
 } -result {1 1}
 
+test tiles_args-place-1 {placement without and with a flip} -body {
+    set tiles::cells {c {A {metal1 0 0 1 1}}}
+    list [tiles::place_args c 1 2.5 {}] [tiles::place_args c 1 2.5 i1] \
+         [tiles::place_args c 1 2.5 {i1 -flip x}] [tiles::place_args c 1 2.5 {-flip y}]
+} -result {{1000 2500 {} none} {1000 2500 i1 none} {1000 2500 i1 x} {1000 2500 {} y}}
+
+test tiles_args-place-2 {flip other than x or y, or without a value} -body {
+    set tiles::cells {c {A {metal1 0 0 1 1}}}
+    list [names [refused tiles::place_args c 0 0 {i1 -flip z}] -flip {not one of none, x, y}] \
+         [names [refused tiles::place_args c 0 0 {i1 -flip}] -flip {has no value}] \
+         [names [refused tiles::place_args c 0 0 {-flip x -flip y}] -flip {given twice}]
+} -result {1 1 1}
+
+test tiles_args-place-3 {unknown option, stray word, bad instance, unknown cell, off grid} -body {
+    set tiles::cells {c {A {metal1 0 0 1 1}}}
+    list [names [refused tiles::place_args c 0 0 {i1 -rotate 90}] -rotate {unknown option}] \
+         [names [refused tiles::place_args c 0 0 {i1 extra}] extra {-option value pairs}] \
+         [names [refused tiles::place_args c 0 0 {1i -flip x}] 1i {must be a letter}] \
+         [names [refused tiles::place_args d 0 0 {}] d {was not drawn}] \
+         [names [refused tiles::place_args c 0.0025 0 {}] 0.0025 {off the 5 nm grid}]
+} -result {1 1 1 1 1}
+
 test tiles_args-via-1 {a via stack passes its check} -body {
     tiles::via_args 1.2 3.4 metal3 metal1
 } -result {1200 3400 0 2}
@@ -377,8 +478,9 @@ test tiles_args-shapes-2 {a mirror branch may be called B} -body {
 test tiles_args-shapes-3 {every shape lies on the 5 nm grid and starts at 0 0} -body {
     set bad {}
     foreach params [list \
-            [tiles::pair_args p -type nmos -w 0.155 -l 0.455 -units 2] \
-            [tiles::mirror_args m -type pmos -w 0.31 -l 0.405 -ratios {a 3} -wc 0.41 -lc 0.455]] {
+            [tiles::pair_args p -type nmos -w 0.305 -l 0.455 -units 2] \
+            [tiles::mirror_args m -type pmos -w 0.61 -l 0.405 -ratios {a 3} -wc 0.81 -lc 0.455] \
+            [tiles::mirror_args m -type nmos -w 0.61 -l 0.455 -ratios {a 1 b 2} -wc 0.81 -lc 0.455 -shields 1]] {
         if {[dict exists $params units]} {
             tiles::pair_shapes $params
         } else {
@@ -392,9 +494,77 @@ test tiles_args-shapes-3 {every shape lies on the 5 nm grid and starts at 0 0} -
         lappend bad [lrange [tiles::extent] 0 1]
     }
     set bad
-} -result {{0 0} {0 0}}
+} -result {{0 0} {0 0} {0 0}}
 
-test tiles_args-shapes-4 {ring pins are the bottom sides of the two rings} -body {
+# Widths (nm) at which some contact of a row lacks the diffusion enclosure
+# on one of its sides.
+proc thin_enclosures {type} {
+    set layers [tiles::layers $type]
+    set diff [dict get $layers diff]
+    set cut [dict get $layers contact]
+    set enclose [tiles::rule diff_enclose]
+    set bad {}
+    for {set w 150} {$w <= 600} {incr w 5} {
+        tiles::begin
+        tiles::row $type {{0 {A B A} {G G}}} 0 $w 450
+        foreach shape $tiles::shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer ne $cut} continue
+            set held 0
+            foreach other $tiles::shapes {
+                lassign $other layer ox1 oy1 ox2 oy2
+                if {$layer eq $diff && $x1 - $ox1 >= $enclose && $ox2 - $x2 >= $enclose
+                        && $y1 - $oy1 >= $enclose && $oy2 - $y2 >= $enclose} {
+                    set held 1
+                }
+            }
+            if {!$held} {
+                lappend bad $w
+                break
+            }
+        }
+    }
+    return $bad
+}
+
+test tiles_args-shapes-4 {every row contact keeps the diffusion enclosure, 0.15 to 0.6 um} -body {
+    list [thin_enclosures nmos] [thin_enclosures pmos]
+} -result {{} {}}
+
+# Full-width metal2 buses of the last mirror, bottom to top, each named by
+# its pin or called shield, and the number of shapes above metal2.
+proc mirror_buses {} {
+    lassign [tiles::extent] ex1 ey1 ex2 ey2
+    set centres {}
+    dict for {pin box} [tiles::pins] {
+        lassign $box layer x1 y1 x2 y2
+        dict set centres [tiles::nm [expr {($y1 + $y2) / 2.0}]] $pin
+    }
+    set buses {}
+    set high 0
+    foreach shape $tiles::shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ni {metal1 metal2 via1 nwell hvndiff hvpdiff hvpsd hvnsd poly hvndc hvpdc hvpsc hvnsc pc}} {
+            incr high
+        }
+        if {$layer ne "metal2" || $x1 != $ex1 || $x2 != $ex2} continue
+        set y [expr {($y1 + $y2) / 2}]
+        lappend buses [list $y [expr {[dict exists $centres $y] ? [dict get $centres $y] : "shield"}]]
+    }
+    list [lmap bus [lsort -integer -index 0 $buses] {lindex $bus 1}] $high
+}
+
+test tiles_args-shapes-5 {shields lie below every drain bus, and nothing goes above metal2} -body {
+    tiles::mirror_shapes [tiles::mirror_args m -type nmos -w 1 -l 1 -ratios {a 1 b 2} -wc 1 -lc 0.5 -shields 1]
+    mirror_buses
+} -result {{S G CG shield D_a shield D_b} 0}
+
+test tiles_args-shapes-6 {a mirror without shields keeps its buses} -body {
+    tiles::mirror_shapes [tiles::mirror_args m -type nmos -w 1 -l 1 -ratios {a 1 b 2} -wc 1 -lc 0.5]
+    mirror_buses
+} -result {{S G CG D_a D_b} 0}
+
+test tiles_args-shapes-7 {ring pins are the bottom sides of the two rings} -body {
     tiles::ring_shapes [tiles::ring_args r -width 4 -height 3]
     tiles::pins
 } -result {VSS {metal1 2.36 2.36 7.36 2.86} VDD {metal1 0.62 0.62 9.1 1.12}}

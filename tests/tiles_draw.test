@@ -13,10 +13,18 @@ set out [file join $root build tiles-test]
 # two Magic runs
 # ---------------------------------------------------------------------------
 
-# Draw the samples into FOLDER and return {cell {pins .. bbox .. drc ..}}.
-# A missing Magic or kit is an error, which fails every test below.
+# Keys of the results that one run must print: the generator samples, the
+# dogbone rows, the bus nodes and devices of the mirrors and both
+# placements.
+set keys {
+    td_nmos td_pmos td_cmim td_rppd td_pair td_mirr td_mshd td_msh0 td_ring
+    td_dog1 td_dog2 td_dog3 buses devices placed flipped
+}
+
+# Draw the samples into FOLDER and return {key {...}}.  A missing Magic or
+# kit is an error, which fails every test below.
 proc draw {folder} {
-    global env root script
+    global env root script keys
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -37,15 +45,30 @@ proc draw {folder} {
     cd $here
     set results {}
     foreach line [split $log \n] {
-        if {[string match "RESULT *" $line]} {
-            dict set results [lindex $line 1] [lrange $line 2 end]
-        }
-        if {[string match "PLACED *" $line]} {
-            dict set results placed [lrange $line 1 end]
+        switch -glob -- $line {
+            "RESULT *" - "ROW *" {
+                dict set results [lindex $line 1] [lrange $line 2 end]
+            }
+            "BUSES *" {
+                dict set results buses [lindex $line 1] [lindex $line 2]
+            }
+            "DEVICES *" {
+                dict set results devices [lindex $line 1] [lindex $line 2]
+            }
+            "PLACED *" {
+                dict set results placed [lrange $line 1 end]
+            }
+            "FLIPPED *" {
+                dict set results flipped [lrange $line 1 end]
+            }
         }
     }
-    if {[dict size $results] != 8} {
-        error "Magic drew [dict size $results] of 7 samples and the placement:\n$log"
+    set missing {}
+    foreach key $keys {
+        if {![dict exists $results $key]} {lappend missing $key}
+    }
+    if {[llength $missing] || [dict size $results] != [llength $keys]} {
+        error "Magic printed [dict size $results] of [llength $keys] results, missing [join $missing {, }]:\n$log"
     }
     return $results
 }
@@ -59,7 +82,7 @@ set status [catch {
 test tiles_draw-magic-1 {Magic draws every sample twice} -body {
     if {$status} {error $message}
     list [dict size $first] [dict size $second]
-} -result {8 8}
+} -result [list [llength $keys] [llength $keys]]
 if {$status} {
     cleanupTests
     return
@@ -88,6 +111,8 @@ set expected {
     td_rppd {A B}
     td_pair {GA GB DA DB S B}
     td_mirr {G CG S B D_in D_out}
+    td_mshd {G CG S B D_in D_outp D_outn}
+    td_msh0 {G CG S B D_a D_b}
     td_ring {VSS VDD}
 }
 
@@ -113,6 +138,32 @@ dict for {cell names} $expected {
             }
         }
         set bad
+    } -result {}
+}
+
+# The returned boxes are the ones that Magic holds for the labels.
+proc mismatched {pins labels} {
+    set bad {}
+    dict for {pin box} $pins {
+        set label [expr {[dict exists $labels $pin] ? [dict get $labels $pin] : {}}]
+        if {[llength $label] != 4} {
+            lappend bad $pin
+            continue
+        }
+        foreach a [lrange $box 1 end] b $label {
+            if {abs($a - $b) > 1e-6} {
+                lappend bad $pin
+                break
+            }
+        }
+    }
+    return $bad
+}
+
+set index 0
+dict for {cell names} $expected {
+    test tiles_draw-labels-[incr index] "$cell returns the boxes of its labels" -body {
+        mismatched [sample $cell pins] [sample $cell labels]
     } -result {}
 }
 
@@ -142,6 +193,66 @@ dict for {cell names} $expected {
         list [expr {[string length $a] > 0}] [string equal $a $b] \
              [string equal [dict get $first $cell] [dict get $second $cell]]
     } -result {1 1 1}
+}
+
+# ---------------------------------------------------------------------------
+# mirror shields
+# ---------------------------------------------------------------------------
+
+test tiles_draw-shield-1 {an S shield lies below every drain bus of a shielded mirror} -body {
+    dict get $first buses td_mshd
+} -result {S G CG S D_in S D_outp S D_outn}
+
+test tiles_draw-shield-2 {an S shield lies below every drain bus without dummies too} -body {
+    dict get $first buses td_msh0
+} -result {S G CG S D_a S D_b}
+
+test tiles_draw-shield-3 {a mirror without shields keeps its buses} -body {
+    dict get $first buses td_mirr
+} -result {S G CG D_in D_out}
+
+# Devices of a mirror sample by kind: dummies (every terminal on B), units
+# (drain and source on named nets) and any other.
+proc device_kinds {cell} {
+    global first
+    set kinds {dummy 0 unit 0 other 0}
+    dict for {nets count} [dict get $first devices $cell] {
+        lassign $nets drain gate source bulk
+        if {$nets eq {B B B B}} {
+            dict incr kinds dummy $count
+        } elseif {$bulk eq "B" && [regexp {^(S|D_\w+|a_\d+_\d+#)$} $drain]
+                && [regexp {^(G|CG)$} $gate] && [regexp {^(S|D_\w+|a_\d+_\d+#)$} $source]} {
+            dict incr kinds unit $count
+        } else {
+            dict incr kinds other $count
+        }
+    }
+    return $kinds
+}
+
+test tiles_draw-shield-4 {dummies of a shielded mirror stay on B, like those of the plain one} -body {
+    list [device_kinds td_mirr] [device_kinds td_mshd] [device_kinds td_msh0]
+} -result {{dummy 8 unit 12 other 0} {dummy 8 unit 20 other 0} {dummy 0 unit 12 other 0}}
+
+test tiles_draw-shield-5 {shielded mirror pins keep the order and layers of the plain one} -body {
+    set result {}
+    dict for {pin box} [sample td_mshd pins] {lappend result $pin [lindex $box 0]}
+    set result
+} -result {G metal2 CG metal2 S metal2 B metal1 D_in metal2 D_outp metal2 D_outn metal2}
+
+# ---------------------------------------------------------------------------
+# dogbone rows
+# ---------------------------------------------------------------------------
+
+set index 0
+foreach {cell what} {
+    td_dog1 {nmos row of 0.295 um fingers}
+    td_dog2 {pmos row of 0.295 um fingers}
+    td_dog3 {pmos row of 0.155 um fingers}
+} {
+    test tiles_draw-dogbone-[incr index] "$what is clean in Magic's DRC" -body {
+        sample $cell drc
+    } -result 0
 }
 
 test tiles_draw-extblock-1 {rppd gets EXTBlock in its GDS} -body {
@@ -175,6 +286,31 @@ test tiles_draw-place-2 {the instance sits with its lower left corner at the off
 
 test tiles_draw-place-3 {wire and via stacks are clean in Magic's DRC} -body {
     sample placed drc
+} -result 0
+
+test tiles_draw-flip-1 {pins of an instance flipped about x are the boxes of its labels} -body {
+    set capx [dict get $first flipped capx]
+    list [dict keys [dict get $capx pins]] [mismatched [dict get $capx pins] [dict get $capx labels]]
+} -result {{PLUS MINUS} {}}
+
+test tiles_draw-flip-2 {pins of an instance flipped about y are the boxes of its labels} -body {
+    set pairy [dict get $first flipped pairy]
+    list [dict keys [dict get $pairy pins]] [mismatched [dict get $pairy pins] [dict get $pairy labels]]
+} -result {{GA GB DA DB S B} {}}
+
+test tiles_draw-flip-3 {a flipped instance keeps its lower left corner where it was placed} -body {
+    list [lrange [dict get $first flipped capx bbox] 0 1] [lrange [dict get $first flipped pairy bbox] 0 1]
+} -result {{0 0} {12 0}}
+
+test tiles_draw-flip-4 {flipping moves the pins: MINUS goes from the left side of the cap to the right} -body {
+    set width [lindex [sample td_cmim bbox] 2]
+    set unflipped [lindex [dict get [sample td_cmim pins] MINUS] 1]
+    set flipped [lindex [dict get $first flipped capx pins MINUS] 3]
+    list [expr {$unflipped == 0}] [expr {abs($flipped - $width) < 1e-6}]
+} -result {1 1}
+
+test tiles_draw-flip-5 {flipped instances are clean in Magic's DRC} -body {
+    dict get $first flipped drc
 } -result 0
 
 cleanupTests

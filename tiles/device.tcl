@@ -31,15 +31,14 @@ proc tiles::device_args {name args} {
         }
         set finger [expr {$w / $nf}]
         if {$nf == 1} {
-            kit_limit device -w $w $type w
-        } elseif {[catch {kit_limit device -w $finger $type w} message]} {
-            regsub {^tiles::device: -w [^ ]+ } $message "tiles::device: -w [um $w] over -nf $nf gives fingers of [um $finger] um, which " message
-            error $message
+            model_limit device -w $w $type w
+        } else {
+            model_limit device -w $finger $type w "-w [um $w] over -nf $nf"
         }
         if {$finger % 10} {
             error "tiles::device: -w [um $w] gives fingers of [um $finger] um, off the 10 nm grid that the kit generator needs"
         }
-        kit_limit device -l $l $type l
+        model_limit device -l $l $type l
         if {$l % 10} {
             error "tiles::device: -l [um $l] is off the 10 nm grid that the kit generator needs"
         }

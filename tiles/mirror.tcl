@@ -10,6 +10,12 @@
 #   below the mirror row:  G pads (level 1), S risers (2)
 #   between the rows:      one X bus a branch
 #   above the cascode row: CG pads (level 1), D risers (2, 3, ...)
+#
+# With -shields 1 an S bus lies below every D bus (levels 2, 4, ...,
+# the D buses on 3, 5, ...), and a metal1 strap at each end of the rows
+# joins those buses to the S bus below the mirror row.  The dummies then
+# reach the ring through its bottom and top sides, which leaves the ends
+# free for the straps and keeps the cell off metal3.
 
 proc tiles::mirror_args {name args} {
     check_name mirror $name
@@ -21,25 +27,22 @@ proc tiles::mirror_args {name args} {
         {-wc      {}}
         {-lc      {}}
         {-dummies 1}
+        {-shields 0}
     }
     set options [options mirror $spec $args]
 
     set type [choice mirror -type [dict get $options type] {nmos pmos}]
-    set model [dict get $tiles::kit $type model]
-    set wmin [dict get $tiles::kit $type wmin]
     foreach {option key} {-w w -wc wc} {
         set value [length mirror $option [dict get $options $key]]
-        if {$value < 2 * round($wmin * 1000)} {
-            error "tiles::mirror: $option [um $value] is under the minimum width [um [expr {2 * round($wmin * 1000)}]] um of a unit, two fingers of $model"
-        }
         if {$value % 10} {
             error "tiles::mirror: $option [um $value] is off the 10 nm grid, each unit being two fingers of half that width"
         }
+        model_limit mirror $option [expr {$value / 2}] $type w "$option [um $value]"
         dict set options $key $value
     }
     foreach {option key} {-l l -lc lc} {
         set value [length mirror $option [dict get $options $key]]
-        kit_limit mirror $option $value $type l
+        model_limit mirror $option $value $type l
         dict set options $key $value
     }
 
@@ -66,11 +69,12 @@ proc tiles::mirror_args {name args} {
         error "tiles::mirror: -ratios '$ratios' has $total units, over the maximum of 64"
     }
     set dummies [count mirror -dummies [dict get $options dummies] 0 8]
+    set shields [choice mirror -shields [dict get $options shields] {0 1}]
 
     return [dict create name $name type $type \
         w [dict get $options w] l [dict get $options l] \
         wc [dict get $options wc] lc [dict get $options lc] \
-        ratios $ratios dummies $dummies]
+        ratios $ratios dummies $dummies shields $shields]
 }
 
 # Order of the units along the row.  Odd units take the centre slots, then
@@ -176,8 +180,14 @@ proc tiles::mirror_shapes {params} {
     # levels
     set levels {G {below 1} S {below 2} CG {above 1}}
     set k 0
+    set shield_levels {}
     foreach branch $branches {
-        dict set levels D_$branch [list above [expr {$k + 2}]]
+        if {$shields} {
+            lappend shield_levels [expr {2 * $k + 2}]
+            dict set levels D_$branch [list above [expr {2 * $k + 3}]]
+        } else {
+            dict set levels D_$branch [list above [expr {$k + 2}]]
+        }
         dict set levels X_$branch [list between [expr {$y_first + $k * [rule bus_pitch]}]]
         incr k
     }
@@ -250,16 +260,42 @@ proc tiles::mirror_shapes {params} {
         dummy_ties $rowdict $side $y $contacts $gates
     }
 
+    # shield straps beside the outer contact columns
+    set reach [expr {max($pitch, $pitchc)}]
+    set first [expr {-$reach}]
+    set last [expr {([llength $units] - 1) * $step + $reach}]
+    set shield_ys {}
+    foreach k $shield_levels {
+        lappend shield_ys [level $cascode above $k]
+    }
+    if {$shields} {
+        set offset [expr {max([rule riser] + [rule metal1_space], [rule via] + [rule via_space])}]
+        foreach x [list [expr {$first - $offset}] [expr {$last + $offset}]] {
+            shield_strap $x [dict get $bus_y S] $shield_ys
+        }
+    }
+
     # bulk ring, dummy straps, buses out to the ring
     set ring [bulk_ring $type]
     lassign $ring ox1 oy1 ox2 oy2
     set tap [rule tap]
     if {$dummies > 0} {
-        set inner [expr {($dummies - 1) * $step + max($pitch, $pitchc) + 105}]
-        set outer [expr {([llength $units] - $dummies) * $step - max($pitch, $pitchc) - 105}]
-        foreach {side y} [list below $y_low above $y_high] {
-            dummy_strap $side $y [expr {$ox1 + $tap / 2}] $inner
-            dummy_strap $side $y $outer [expr {$ox2 - $tap / 2}]
+        set half [expr {[rule riser] / 2}]
+        set inner [expr {($dummies - 1) * $step + $reach + $half}]
+        set outer [expr {([llength $units] - $dummies) * $step - $reach - $half}]
+        if {$shields} {
+            foreach {side y edge} [list below $y_low $oy1 above $y_high $oy2] {
+                dummy_strap $side $y [expr {$first - $half}] $inner
+                dummy_strap $side $y $outer [expr {$last + $half}]
+                foreach x [list $first $last] {
+                    rect metal1 [expr {$x - $half}] $y [expr {$x + $half}] $edge
+                }
+            }
+        } else {
+            foreach {side y} [list below $y_low above $y_high] {
+                dummy_strap $side $y [expr {$ox1 + $tap / 2}] $inner
+                dummy_strap $side $y $outer [expr {$ox2 - $tap / 2}]
+            }
         }
     }
 
@@ -267,6 +303,9 @@ proc tiles::mirror_shapes {params} {
     foreach branch $branches {lappend names D_$branch}
     foreach net $names {
         set y [dict get $bus_y $net]
+        bus $y $ox1 $ox2
+    }
+    foreach y $shield_ys {
         bus $y $ox1 $ox2
     }
     foreach net {G CG S} {
@@ -280,6 +319,17 @@ proc tiles::mirror_shapes {params} {
     }
 
     normalise
+}
+
+# Metal1 strap at x from the S bus at y_source up to the shield buses at
+# ys, with a via1 onto each bus.
+proc tiles::shield_strap {x y_source ys} {
+    set half [expr {[rule riser] / 2}]
+    set y_top [lindex [lsort -integer $ys] end]
+    rect metal1 [expr {$x - $half}] [expr {$y_source - 145}] [expr {$x + $half}] [expr {$y_top + 145}]
+    foreach y [concat $y_source $ys] {
+        via1 $x $y
+    }
 }
 
 proc tiles::mirror {name args} {

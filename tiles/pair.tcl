@@ -22,9 +22,9 @@ proc tiles::pair_args {name args} {
 
     set type [choice pair -type [dict get $options type] {nmos pmos}]
     set w [length pair -w [dict get $options w]]
-    kit_limit pair -w $w $type w
+    model_limit pair -w $w $type w
     set l [length pair -l [dict get $options l]]
-    kit_limit pair -l $l $type l
+    model_limit pair -l $l $type l
     set units [count pair -units [dict get $options units] 2 64]
     if {$units % 2} {
         error "tiles::pair: -units $units is odd, the ABBA pattern needs an even number of units a side"

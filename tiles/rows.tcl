@@ -21,7 +21,9 @@ namespace eval tiles {
         end_cap      180
         island_gap   210
         riser        210
+        metal1_space 180
         via          200
+        via_space    210
         bus          300
         bus_pitch    550
         first_level  420
@@ -74,7 +76,8 @@ proc tiles::row {type islands yb w l} {
     set riser   [expr {[rule riser] / 2}]
 
     # contact strip, with a dogbone where the finger is too narrow
-    if {$w < [rule dog_height]} {
+    set dogbone [expr {$w < [rule dog_height]}]
+    if {$dogbone} {
         set grow [expr {[rule dog_height] - $w}]
         set below [expr {($grow / 2 / 5) * 5}]
         set above [expr {$grow - $below}]
@@ -98,7 +101,9 @@ proc tiles::row {type islands yb w l} {
 
         for {set k 0} {$k <= $n} {incr k} {
             set x [expr {$x0 + $k * $pitch}]
-            if {$db1 != $yb} {
+            # A 5 nm shortfall grows the top edge alone, so the test is
+            # on the width and not on the lower edge.
+            if {$dogbone} {
                 rect $diff [expr {$x - $end}] $db1 [expr {$x + $end}] $db2
             }
             rect $cut [expr {$x - $half}] $cs1 [expr {$x + $half}] $cs2

@@ -8,10 +8,11 @@ package provide tiles 0.1
 namespace eval tiles {
     variable here [file dirname [file normalize [info script]]]
 
-    # kit limits of the generated devices (um)
+    # kit limits of the generated devices (um), for MOS the range of the
+    # hv models per finger
     variable kit {
-        nmos {model sg13_hv_nmos wmin 0.15 lmin 0.45}
-        pmos {model sg13_hv_pmos wmin 0.15 lmin 0.40}
+        nmos {model sg13_hv_nmos wmin 0.30 wmax 10.0 lmin 0.45 lmax 10.0}
+        pmos {model sg13_hv_pmos wmin 0.30 wmax 10.0 lmin 0.40 lmax 10.0}
         cmim {model cap_cmim     wmin 2.0  lmin 2.0  wmax 30.0 lmax 30.0}
         rppd {model rppd         wmin 0.5  lmin 0.5}
     }
@@ -143,6 +144,26 @@ proc tiles::kit_limit {gen option nm type dimension} {
             error "tiles::$gen: $option $value is over the maximum $name [um $max] um of $model"
         }
     }
+}
+
+# Range of the hv models for one finger of an nmos or pmos.  nm is the
+# finger width or length; given is how the option led to it, when the
+# finger is not the option's own value.
+proc tiles::model_limit {gen option nm type dimension {given {}}} {
+    variable kit
+    set model [dict get $kit $type model]
+    set min [nm [dict get $kit $type ${dimension}min]]
+    set max [nm [dict get $kit $type ${dimension}max]]
+    if {$nm >= $min && $nm <= $max} return
+
+    if {$given eq {}} {
+        set given "$option [um $nm] is"
+    } else {
+        set given "$given gives fingers of [um $nm] um,"
+    }
+    set side [expr {$nm < $min ? "under" : "over"}]
+    set range "[format %.2f [expr {$min / 1000.0}]] to [um $max] um"
+    error "tiles::$gen: $given $side the hv model range $range of $model"
 }
 
 # ---------------------------------------------------------------------------

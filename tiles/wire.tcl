@@ -17,33 +17,59 @@ namespace eval tiles {
 # placement
 # ---------------------------------------------------------------------------
 
-proc tiles::place_args {cell x y instance} {
+proc tiles::place_args {cell x y rest} {
     variable cells
     if {![dict exists $cells $cell]} {
         error "tiles::place: cell '$cell' was not drawn by a tiles generator in this session"
     }
     lassign [point_list place [list $x $y $x $y]] xn yn
-    if {$instance ne "" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $instance]} {
-        error "tiles::place: instance name '$instance' must be a letter or underscore followed by letters, digits or underscores"
+
+    set instance ""
+    if {[llength $rest] && ![string match -* [lindex $rest 0]]} {
+        set rest [lassign $rest instance]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $instance]} {
+            error "tiles::place: instance name '$instance' must be a letter or underscore followed by letters, digits or underscores"
+        }
     }
-    return [list $xn $yn]
+    set options [options place {{-flip none}} $rest]
+    set flip [choice place -flip [dict get $options flip] {none x y}]
+    return [list $xn $yn $instance $flip]
 }
 
-# tiles::place CELL X Y ?INSTANCE?: an instance of CELL with its lower left
-# corner at X Y.  Returns the cell's pins moved to where they now are.
-proc tiles::place {cell x y {instance ""}} {
+# tiles::place CELL X Y ?INSTANCE? ?-flip x|y?: an instance of CELL with
+# its lower left corner at X Y, mirrored about a vertical axis (-flip x)
+# or a horizontal one (-flip y).  Returns the cell's pins moved to where
+# they now are.
+proc tiles::place {cell x y args} {
     variable cells
-    lassign [place_args $cell $x $y $instance] xn yn
+    lassign [place_args $cell $x $y $args] xn yn instance flip
     box_um $xn $yn $xn $yn
     getcell $cell
+
+    # getcell leaves the new instance selected and the box on its bounds;
+    # sideways and upsidedown flip it in place
+    lassign [box values] bx1 by1 bx2 by2
+    set width  [expr {[nm $bx2] - [nm $bx1]}]
+    set height [expr {[nm $by2] - [nm $by1]}]
+    switch $flip {
+        x {sideways}
+        y {upsidedown}
+    }
     if {$instance ne ""} {
         identify $instance
     }
+
     set result {}
     dict for {pin box} [dict get $cells $cell] {
         lassign $box layer x1 y1 x2 y2
-        dict set result $pin [list $layer [um [expr {[nm $x1] + $xn}]] [um [expr {[nm $y1] + $yn}]] \
-                                          [um [expr {[nm $x2] + $xn}]] [um [expr {[nm $y2] + $yn}]]]
+        lassign [list [nm $x1] [nm $y1] [nm $x2] [nm $y2]] x1 y1 x2 y2
+        if {$flip eq "x"} {
+            lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+        } elseif {$flip eq "y"} {
+            lassign [list [expr {$height - $y2}] [expr {$height - $y1}]] y1 y2
+        }
+        dict set result $pin [list $layer [um [expr {$x1 + $xn}]] [um [expr {$y1 + $yn}]] \
+                                          [um [expr {$x2 + $xn}]] [um [expr {$y2 + $yn}]]]
     }
     return $result
 }
