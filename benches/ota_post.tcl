@@ -1,7 +1,12 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# ota_post.tcl -- figures of the ota bench from its raw files
+# ota_post.tcl -- figures of the ota, ota1 and ota2 benches
 # ---------------------------------------------------------------------------
+#
+# Run as `tclsh benches/ota_post.tcl DECK` with SIGNOFF_DIR set to the run's
+# folder. DECK is ota (gain and loop margins of both OTAs at VCM) or otaK for
+# OTA K (margins at the edges of the summing-node range, CMFB, common mode,
+# slew, saturation, supply).
 #
 # Loop gain convention. T is the return ratio, positive at low frequency for
 # negative feedback, and the loop closes as 1/(1 + T). Its phase is unwrapped
@@ -52,7 +57,7 @@ proc table {name names} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[llength $line] != $columns} {
+        if {[catch {llength $line} count] || $count != $columns} {
             fail "$path line $number: $columns numbers expected: '$line'"
         }
         foreach word $line {
@@ -156,11 +161,16 @@ proc middlebrook {name} {
     set points {}
     foreach row [table $name {frequency vx vx vy vy ix ix iy iy}] {
         lassign $row frequency xr xi yr yi ixr ixi iyr iyi
-        set tv [cneg [cdiv [list $xr $xi] [list $yr $yi]]]
-        set ti [cneg [cdiv [list $ixr $ixi] [list $iyr $iyi]]]
-        set top [cadd [cmul $tv $ti] {-1 0}]
-        set bottom [cadd [cadd $tv $ti] {2 0}]
-        lappend points [list $frequency [cdiv $top $bottom]]
+        if {[catch {
+            set tv [cneg [cdiv [list $xr $xi] [list $yr $yi]]]
+            set ti [cneg [cdiv [list $ixr $ixi] [list $iyr $iyi]]]
+            set top [cadd [cmul $tv $ti] {-1 0}]
+            set bottom [cadd [cadd $tv $ti] {2 0}]
+            set loop [cdiv $top $bottom]
+        }]} {
+            unmeasured "$name: the loop gain can't be formed at $frequency Hz"
+        }
+        lappend points [list $frequency $loop]
     }
     return [margin $name $points]
 }
@@ -170,8 +180,13 @@ proc cmloop {name} {
     set points {}
     foreach row [table $name {frequency vocm vocm vcmd vcmd}] {
         lassign $row frequency or oi cr ci
-        set closed [cdiv [list $or $oi] [list $cr $ci]]
-        lappend points [list $frequency [cdiv $closed [cadd {1 0} [cneg $closed]]]]
+        if {[catch {
+            set closed [cdiv [list $or $oi] [list $cr $ci]]
+            set loop [cdiv $closed [cadd {1 0} [cneg $closed]]]
+        }]} {
+            unmeasured "$name: the loop gain can't be formed at $frequency Hz"
+        }
+        lappend points [list $frequency $loop]
     }
     return [margin $name $points]
 }
@@ -180,6 +195,7 @@ proc cmloop {name} {
 # gain and unity-gain frequency
 # ---------------------------------------------------------------------------
 
+# DC gains in dB at the mid, low and high input common mode.
 proc gains {name} {
     set rows [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi}]
     set result {}
@@ -197,6 +213,7 @@ proc gains {name} {
     return $result
 }
 
+# Unity-gain frequency at the mid common mode.
 proc unity {name} {
     set previous {}
     foreach row [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi}] {
@@ -219,80 +236,98 @@ proc unity {name} {
 # slew
 # ---------------------------------------------------------------------------
 
-# The deck steps the input at 100 ns and back at 1.1 us and stops at 2 us.
-set steps {100e-9 1.1e-6 2e-6}
+# Levels are averaged over this window before each edge and before the end.
+set window 20e-9
 
-proc level {rows from to} {
+proc level {name rows column from to} {
     set sum 0.0
     set count 0
     foreach row $rows {
-        lassign $row time value
+        set time [lindex $row 0]
         if {$time >= $from && $time <= $to} {
-            set sum [expr {$sum + $value}]
+            set sum [expr {$sum + [lindex $row $column]}]
             incr count
         }
     }
     if {$count == 0} {
-        unmeasured "ota_step.txt has no samples between $from and $to s"
+        unmeasured "$name has no samples between $from and $to s"
     }
     return [expr {$sum/$count}]
 }
 
-# Time at which the waveform first reaches target after a given time,
-# interpolated between samples.
-proc crossing {rows after target rising} {
+# Time at which a column first reaches target after a given time,
+# interpolated from the sample before.
+proc crossing {name rows column after target rising} {
     set previous {}
     foreach row $rows {
-        lassign $row time value
-        if {$time > $after} {
-            if {($rising && $value >= $target) || (!$rising && $value <= $target)} {
-                if {$previous eq ""} {
-                    return $time
-                }
-                lassign $previous timeold valueold
-                return [expr {$timeold + ($target - $valueold)/($value - $valueold)*($time - $timeold)}]
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$time > $after && (($rising && $value >= $target) || (!$rising && $value <= $target))} {
+            if {$previous eq ""} {
+                return $time
             }
-            set previous [list $time $value]
+            lassign $previous timeold valueold
+            return [expr {$timeold + ($target - $valueold)/($value - $valueold)*($time - $timeold)}]
         }
+        set previous [list $time $value]
     }
-    unmeasured "ota_step.txt never reaches [format %.4g $target] V after $after s"
+    unmeasured "$name never reaches [format %.4g $target] V after $after s"
 }
 
-# Slope of the differential output from 20 % to 80 % of each transition, in
-# V/us.
-proc slews {} {
-    set rows [table ota_step.txt {time vod vocm}]
-    lassign $::steps first second end
-    set levels [list [level $rows [expr {$first - 20e-9}] $first] \
-                     [level $rows [expr {$second - 50e-9}] $second] \
-                     [level $rows [expr {$end - 50e-9}] $end]]
-    set result {}
-    foreach start [list $first $second] from [lrange $levels 0 1] to [lrange $levels 1 2] {
-        set span [expr {$to - $from}]
-        if {abs($span) < 0.25} {
-            unmeasured "ota_step.txt: a transition of [format %.3g $span] V is too small to slew"
-        }
-        set rising [expr {$span > 0}]
-        set low [crossing $rows $start [expr {$from + 0.2*$span}] $rising]
-        set high [crossing $rows $low [expr {$from + 0.8*$span}] $rising]
-        if {$high <= $low} {
-            unmeasured "ota_step.txt: no time between the 20 % and 80 % points"
-        }
-        lappend result [expr {0.6*abs($span)/($high - $low)*1e-6}]
+# Single-ended slopes from 20 % to 80 % of each output's transition in V/us,
+# as a dict {outp_rise outn_fall outp_fall outn_rise}, and the largest
+# excursion of the output common mode from its level before each edge in V,
+# as {first second}. The first edge drives OUTP up and OUTN down.
+proc slews {name times} {
+    set rows {}
+    foreach row [table $name {time outp outn}] {
+        lassign $row time outp outn
+        lappend rows [list $time $outp $outn [expr {($outp + $outn)/2}]]
     }
-    return $result
+    lassign $times first second end
+    if {!($first < $second && $second < $end)} {
+        fail "$name: step times $first, $second and $end s are out of order"
+    }
+    set marks [list $first $second $end]
+    set slopes [dict create]
+    foreach column {1 2} output {outp outn} {
+        set levels {}
+        foreach mark $marks {
+            lappend levels [level $name $rows $column [expr {$mark - $::window}] $mark]
+        }
+        foreach start [lrange $marks 0 1] from [lrange $levels 0 1] to [lrange $levels 1 2] \
+                rising [expr {$output eq "outp" ? {1 0} : {0 1}}] {
+            set edge [expr {$rising ? "rise" : "fall"}]
+            set span [expr {$to - $from}]
+            if {abs($span) < 0.05 || ($span > 0) != $rising} {
+                unmeasured "$name: $output moves by [format %.3g $span] V where it should ${edge}"
+            }
+            set low [crossing $name $rows $column $start [expr {$from + 0.2*$span}] $rising]
+            set high [crossing $name $rows $column $low [expr {$from + 0.8*$span}] $rising]
+            if {$high <= $low} {
+                unmeasured "$name: no time between the 20 % and 80 % points of $output"
+            }
+            dict set slopes ${output}_$edge [expr {0.6*abs($span)/($high - $low)*1e-6}]
+        }
+    }
+    set excursions {}
+    foreach start [lrange $marks 0 1] stop [lrange $marks 1 2] {
+        set base [level $name $rows 3 [expr {$start - $::window}] $start]
+        set largest 0.0
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time > $start && $time <= $stop} {
+                set largest [expr {max($largest, abs([lindex $row 3] - $base))}]
+            }
+        }
+        lappend excursions $largest
+    }
+    return [list $slopes $excursions]
 }
 
 # ---------------------------------------------------------------------------
-# figures
+# figures of the ota deck
 # ---------------------------------------------------------------------------
-
-if {![info exists env(SIGNOFF_DIR)]} {
-    fail "SIGNOFF_DIR is not set"
-}
-set folder $env(SIGNOFF_DIR)
-
-set op [scalars ota_op.txt {vcm_v vocm_gmid vocm_glo vocm_ghi vocm_ph1 vocm_ph2 iavdd vibias}]
 
 # Runs one group of measurements. Returns 0 and names the group on stderr when
 # the data can't give it; any other error stops the script.
@@ -307,64 +342,201 @@ proc attempt {names script} {
     return 1
 }
 
-set figures {}
-
-# gain and unity-gain frequency
-if {[attempt {gain1_db gain1_cm_lo_db gain1_cm_mid_db gain1_cm_hi_db} {
-    lassign [gains ota_gain.txt] gain_mid gain_lo gain_hi
-}]} {
-    lappend figures \
-        gain1_db        [expr {min($gain_lo, $gain_mid, $gain_hi)}] \
-        gain1_cm_lo_db  $gain_lo \
-        gain1_cm_mid_db $gain_mid \
-        gain1_cm_hi_db  $gain_hi
-}
-if {[attempt ugf1_mhz {set ugf [unity ota_gain.txt]}]} {
-    lappend figures ugf1_mhz [expr {$ugf*1e-6}]
+proc record {args} {
+    foreach {name value} $args {
+        lappend ::figures $name $value
+    }
 }
 
-# differential and CMFB loops, both phases
-foreach {margin crossover measure stem} {
-    pm1   fc1   middlebrook ota_loop
-    cmpm1 cmfc1 cmloop      ota_cmloop
-} {
-    set names [list ${margin}_deg ${margin}_ph1_deg ${margin}_ph2_deg ${crossover}_ph1_mhz ${crossover}_ph2_mhz]
-    if {[attempt $names {
-        lassign [$measure ${stem}_ph1.txt] phase1 frequency1
-        lassign [$measure ${stem}_ph2.txt] phase2 frequency2
+proc otafigures {k} {
+    set ::k $k
+
+    # gain and unity-gain frequency
+    if {[attempt [list gain${k}_db gain${k}_cm_lo_db gain${k}_cm_mid_db gain${k}_cm_hi_db] {
+        lassign [gains ota_gain$k.txt] gain_mid gain_lo gain_hi
     }]} {
-        foreach name $names value [list [expr {min($phase1, $phase2)}] $phase1 $phase2 \
-                                        [expr {$frequency1*1e-6}] [expr {$frequency2*1e-6}]] {
-            lappend figures $name $value
+        record \
+            gain${k}_db        [expr {min($::gain_lo, $::gain_mid, $::gain_hi)}] \
+            gain${k}_cm_lo_db  $::gain_lo \
+            gain${k}_cm_mid_db $::gain_mid \
+            gain${k}_cm_hi_db  $::gain_hi
+    }
+    if {[attempt ugf${k}_mhz {set ugf [unity ota_gain$k.txt]}]} {
+        record ugf${k}_mhz [expr {$::ugf*1e-6}]
+    }
+
+    # loop margin at VCM, both phases
+    set names [list pm${k}_deg pm${k}_ph1_deg pm${k}_ph2_deg fc${k}_ph1_mhz fc${k}_ph2_mhz]
+    if {[attempt $names {
+        lassign [middlebrook ota_loop${k}_ph1.txt] phase1 frequency1
+        lassign [middlebrook ota_loop${k}_ph2.txt] phase2 frequency2
+    }]} {
+        record \
+            pm${k}_deg     [expr {min($::phase1, $::phase2)}] \
+            pm${k}_ph1_deg $::phase1 \
+            pm${k}_ph2_deg $::phase2 \
+            fc${k}_ph1_mhz [expr {$::frequency1*1e-6}] \
+            fc${k}_ph2_mhz [expr {$::frequency2*1e-6}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# figures of the otaK decks
+# ---------------------------------------------------------------------------
+
+set levels   {lo mid hi}
+set bottoms  {mb1 mt1 ms1p ms1n mc1p mc1n}
+set tails    {mt1 mt2}
+set replicas {mb1 mt1 ms1p ms1n mc1p mc1n mt2}
+set drains   {nb nt nsp nsn ncp ncn tail}
+
+proc replicafigures {k} {
+    set ::k $k
+    set stem ota$k
+    set required {vcm_v iavdd vibias step_up_s step_down_s step_end_s}
+    foreach net $::drains {
+        lappend required net_$net
+    }
+    foreach level $::levels {
+        lappend required vocm_$level
+        foreach device $::replicas {
+            lappend required sat_${device}_$level
         }
     }
-}
+    set ::op [scalars ${stem}_op.txt $required]
 
-# output common mode, largest error over the rigs
-set error -1
-foreach key {vocm_gmid vocm_glo vocm_ghi vocm_ph1 vocm_ph2} {
-    set offset [expr {abs([dict get $op $key] - [dict get $op vcm_v])}]
-    if {$offset > $error} {
-        set error $offset
-        set vocm [dict get $op $key]
+    # loop margin at the edges of the summing-node range
+    set names [list pm${k}_cm_edges_deg]
+    foreach level {lo hi} {
+        foreach phase {1 2} {
+            lappend names pm${k}_${level}_ph${phase}_deg fc${k}_${level}_ph${phase}_mhz
+        }
     }
-}
-lappend figures vocm1_v $vocm cm1_err_mv [expr {$error*1e3}]
+    if {[attempt $names {
+        set edges {}
+        foreach level {lo hi} {
+            foreach phase {1 2} {
+                lappend edges [middlebrook ota${k}_loop_${level}_ph$phase.txt]
+            }
+        }
+    }]} {
+        set least {}
+        foreach pair $::edges {
+            lappend least [lindex $pair 0]
+        }
+        record pm${k}_cm_edges_deg [tcl::mathfunc::min {*}$least]
+        foreach name [lrange $names 1 end] value [concat {*}$::edges] {
+            if {[string match *_mhz $name]} {
+                set value [expr {$value*1e-6}]
+            }
+            record $name $value
+        }
+    }
 
-# slew
-if {[attempt {sr1_v_per_us sr1_first_v_per_us sr1_second_v_per_us} {
-    lassign [slews] slew_first slew_second
-}]} {
-    lappend figures \
-        sr1_v_per_us        [expr {min($slew_first, $slew_second)}] \
-        sr1_first_v_per_us  $slew_first \
-        sr1_second_v_per_us $slew_second
+    # CMFB loop, both phases
+    set names [list cmpm${k}_deg cmpm${k}_ph1_deg cmpm${k}_ph2_deg cmfc${k}_ph1_mhz cmfc${k}_ph2_mhz]
+    if {[attempt $names {
+        lassign [cmloop ota${k}_cmloop_ph1.txt] phase1 frequency1
+        lassign [cmloop ota${k}_cmloop_ph2.txt] phase2 frequency2
+    }]} {
+        record \
+            cmpm${k}_deg     [expr {min($::phase1, $::phase2)}] \
+            cmpm${k}_ph1_deg $::phase1 \
+            cmpm${k}_ph2_deg $::phase2 \
+            cmfc${k}_ph1_mhz [expr {$::frequency1*1e-6}] \
+            cmfc${k}_ph2_mhz [expr {$::frequency2*1e-6}]
+    }
+
+    # output common mode, largest error over the summing-node levels
+    set error -1
+    foreach level $::levels {
+        set vocm [dict get $::op vocm_$level]
+        set offset [expr {abs($vocm - [dict get $::op vcm_v])}]
+        if {$offset > $error} {
+            set error $offset
+            set worst $vocm
+        }
+    }
+    record vocm${k}_v $worst cm${k}_err_mv [expr {$error*1e3}]
+
+    # slew and common-mode excursion
+    set names [list sr${k}_v_per_us sr${k}_outp_rise_v_per_us sr${k}_outn_fall_v_per_us \
+                    sr${k}_outp_fall_v_per_us sr${k}_outn_rise_v_per_us \
+                    cm${k}_step_mv cm${k}_step_first_mv cm${k}_step_second_mv]
+    if {[attempt $names {
+        set times [list [dict get $op step_up_s] [dict get $op step_down_s] [dict get $op step_end_s]]
+        lassign [slews ota${k}_step.txt $times] slopes excursions
+    }]} {
+        set order {outp_rise outn_fall outp_fall outn_rise}
+        set values {}
+        foreach key $order {
+            lappend values [dict get $::slopes $key]
+        }
+        record sr${k}_v_per_us [tcl::mathfunc::min {*}$values]
+        foreach key $order value $values {
+            record sr${k}_${key}_v_per_us $value
+        }
+        lassign $::excursions first second
+        record \
+            cm${k}_step_mv        [expr {max($first, $second)*1e3}] \
+            cm${k}_step_first_mv  [expr {$first*1e3}] \
+            cm${k}_step_second_mv [expr {$second*1e3}]
+    }
+
+    # saturation margins, least over the summing-node levels
+    set names [list sat${k}_mv tailsat${k}_mv]
+    foreach device $::replicas {
+        lappend names sat${k}_${device}_mv
+    }
+    if {[attempt $names {
+        foreach key [lsort [dict keys $op net_*]] {
+            if {[dict get $op $key] < -0.5} {
+                unmeasured "the net [string toupper [string range $key 4 end]] is not in the netlist, its replica copy reads [dict get $op $key] V"
+            }
+        }
+    }]} {
+        foreach {figure devices} [list sat${k}_mv $::bottoms tailsat${k}_mv $::tails] {
+            set values {}
+            foreach device $devices {
+                foreach level $::levels {
+                    lappend values [dict get $::op sat_${device}_$level]
+                }
+            }
+            record $figure [expr {[tcl::mathfunc::min {*}$values]*1e3}]
+        }
+        foreach device $::replicas {
+            record sat${k}_${device}_mv [expr {[dict get $::op sat_${device}_mid]*1e3}]
+        }
+    }
+
+    # supply and bias pin
+    record \
+        iavdd${k}_ua [expr {[dict get $::op iavdd]*1e6}] \
+        vibias${k}_v [dict get $::op vibias]
 }
 
-# supply and bias pin
-lappend figures \
-    iavdd1_ua [expr {[dict get $op iavdd]*1e6}] \
-    vibias1_v [dict get $op vibias]
+# ---------------------------------------------------------------------------
+# main
+# ---------------------------------------------------------------------------
+
+if {[llength $argv] != 1} {
+    fail "usage: tclsh ota_post.tcl DECK (ota, ota1 or ota2)"
+}
+set deck [lindex $argv 0]
+if {![info exists env(SIGNOFF_DIR)]} {
+    fail "SIGNOFF_DIR is not set"
+}
+set folder $env(SIGNOFF_DIR)
+
+set figures {}
+if {$deck eq "ota"} {
+    otafigures 1
+    otafigures 2
+} elseif {[regexp {^ota([12])$} $deck -> k]} {
+    replicafigures $k
+} else {
+    fail "unknown deck '$deck': ota, ota1 or ota2"
+}
 
 foreach {name value} $figures {
     if {![finite $value]} {
@@ -372,5 +544,5 @@ foreach {name value} $figures {
     }
 }
 foreach {name value} $figures {
-    puts [format "%-20s = %.6g" $name $value]
+    puts [format "%-26s = %.6g" $name $value]
 }

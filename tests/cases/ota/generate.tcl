@@ -1,27 +1,20 @@
 # ---------------------------------------------------------------------------
-# generate.tcl -- writes the synthetic ota bench cases
+# generate.tcl -- writes the synthetic cases of the ota benches
 # ---------------------------------------------------------------------------
 #
 # Run as `tclsh tests/cases/ota/generate.tcl`. The files have the layout that
-# benches/ota.sp writes with wrdata and print, so base/ doubles as an example
-# of each file. Every other folder holds only the files that differ from base/.
+# benches/ota.sp, ota1.sp and ota2.sp write with wrdata and print, so base/
+# doubles as an example of each file. Every other folder holds only the files
+# that differ from base/. Every folder here is written anew on each run.
 
 set pi [expr {acos(-1)}]
 set here [file dirname [file normalize [info script]]]
 
-# ---------------------------------------------------------------------------
-# helpers
-# ---------------------------------------------------------------------------
-
 source [file join $here .. .. .. benches complex.tcl]
 
-proc grid {} {
-    set result {}
-    for {set k 0} {$k <= 180} {incr k} {
-        lappend result [expr {pow(10, $k/20.0)}]
-    }
-    return $result
-}
+# ---------------------------------------------------------------------------
+# writing
+# ---------------------------------------------------------------------------
 
 proc row {values} {
     set line ""
@@ -46,6 +39,16 @@ proc save {folder name lines} {
     close $channel
 }
 
+# Frequencies from start, ten a decade, up to 1 GHz, as the decks sweep.
+proc grid {start} {
+    set result {}
+    set first [expr {round(10*log10($start))}]
+    for {set k $first} {$k <= 90} {incr k} {
+        lappend result [expr {pow(10, $k/10.0)}]
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------------------
 # loop gains
 # ---------------------------------------------------------------------------
@@ -63,15 +66,23 @@ proc pole {margin f1 fc} {
     return [expr {$fc/tan($rest)}]
 }
 
-# Middlebrook file for a known T. With r the ratio of the driver to the load
-# impedance, Tv = T + (1 + T) r and Ti = T + (1 + T)/r. vy and iy are scaled by
-# an arbitrary complex number so that the post script has to divide.
-proc loopfile {folder name f2 fc} {
+# Middlebrook file for a known T, from a margin and a crossover or, with
+# margin "hand", the hand-computed loop of ota_post.test. With r the ratio of
+# the driver to the load impedance, Tv = T + (1 + T) r and Ti = T + (1 + T)/r.
+# vy and iy are scaled by an arbitrary complex number so that the post script
+# has to divide.
+proc loopfile {folder name margin fc start} {
     set f1 1e3
+    if {$margin eq "hand"} {
+        set f2 [expr {10e6*sqrt(3)}]
+        set fc 10e6
+    } else {
+        set f2 [pole $margin $f1 $fc]
+    }
     set r {0.05 0.02}
     set scale {0.5 0.1}
     set lines [list [header {frequency vx vx vy vy ix ix iy iy}]]
-    foreach f [grid] {
+    foreach f [grid $start] {
         set t [twopole $f $f1 $f2 $fc]
         set one [cadd {1 0} $t]
         set tv [cadd $t [cmul $one $r]]
@@ -89,7 +100,7 @@ proc cmfile {folder name margin} {
     set fc 5e6
     set f2 [pole $margin $f1 $fc]
     set lines [list [header {frequency vocm vocm vcmd vcmd}]]
-    foreach f [grid] {
+    foreach f [grid 100] {
         set t [twopole $f $f1 $f2 $fc]
         set h [cdiv $t [cadd {1 0} $t]]
         lappend lines [row [list $f {*}$h 1 0]]
@@ -101,12 +112,11 @@ proc cmfile {folder name margin} {
 # gain
 # ---------------------------------------------------------------------------
 
-# One pole at fp, gains in dB for mid, lo and hi, from 1 mHz like the deck.
-proc gainfile {folder mid lo hi} {
+# One pole at fp, gains in dB at the mid, low and high common mode.
+proc gainfile {folder k mid lo hi} {
     set fp 2e3
     set lines [list [header {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi}]]
-    for {set k 0} {$k <= 120} {incr k} {
-        set f [expr {1e-3*pow(10, $k/10.0)}]
+    foreach f [grid 10] {
         set values [list $f]
         foreach db [list $mid $lo $hi] {
             set a0 [expr {pow(10, $db/20.0)}]
@@ -114,112 +124,226 @@ proc gainfile {folder mid lo hi} {
         }
         lappend lines [row $values]
     }
-    save $folder ota_gain.txt $lines
+    save $folder ota_gain$k.txt $lines
 }
 
 # ---------------------------------------------------------------------------
-# step and operating point
+# step
 # ---------------------------------------------------------------------------
 
-# -0.25 V to 0.25 V at 10 V/us from 120 ns, back at 8 V/us from 1.12 us.
-proc stepfile {folder} {
-    set lines [list [header {time vod vocm}]]
-    for {set k 0} {$k <= 400} {incr k} {
-        set t [expr {$k*5e-9}]
-        if {$t < 120e-9} {
-            set v -0.25
-        } elseif {$t < 170e-9} {
-            set v [expr {-0.25 + 10e6*($t - 120e-9)}]
-        } elseif {$t < 1.12e-6} {
-            set v 0.25
-        } elseif {$t < 1.1825e-6} {
-            set v [expr {0.25 - 8e6*($t - 1.12e-6)}]
-        } else {
-            set v -0.25
-        }
-        lappend lines [row [list $t $v 1.65]]
+# Edges at 50 ns and 551 ns, end at 1.05 us, as the decks step. Each output
+# moves 0.25 V on a straight ramp at its own slope (V/us): outp up and outn
+# down at the first edge, back at the second. Samples lie every 5 ns from 0
+# and from the second edge, and every ramp ends on a sample, so the
+# common-mode excursion is sampled at its peak. An output with a rise of 0
+# stays where it is.
+proc stepfile {folder k rise fall back return} {
+    lassign [list 50e-9 551e-9 1.05e-6 0.25] first second end swing
+    set low [expr {1.65 - $swing/2}]
+    set high [expr {1.65 + $swing/2}]
+    set times {}
+    for {set n 0} {$n*5e-9 < $second - 1e-12} {incr n} {
+        lappend times [expr {$n*5e-9}]
     }
-    save $folder ota_step.txt $lines
+    for {set n 0} {$second + $n*5e-9 < $end - 1e-12} {incr n} {
+        lappend times [expr {$second + $n*5e-9}]
+    }
+    lappend times $end
+    set lines [list [header {time outp outn}]]
+    foreach t $times {
+        if {$t <= $second} {
+            set up [expr {max(0.0, min($swing, ($t - $first)*$rise*1e6))}]
+            set down [expr {max(0.0, min($swing, ($t - $first)*$fall*1e6))}]
+            set outp [expr {$low + $up}]
+            set outn [expr {$high - $down}]
+        } else {
+            set down [expr {min($swing, ($t - $second)*$back*1e6)}]
+            set up [expr {min($swing, ($t - $second)*$return*1e6)}]
+            set outp [expr {$rise > 0 ? $high - $down : $low}]
+            set outn [expr {$low + $up}]
+        }
+        lappend lines [row [list $t $outp $outn]]
+    }
+    save $folder ota${k}_step.txt $lines
 }
 
-proc opfile {folder {supply 7.500000000000e-05}} {
+# ---------------------------------------------------------------------------
+# operating point
+# ---------------------------------------------------------------------------
+
+set devices {mb1 mt1 ms1p ms1n mc1p mc1n mt2}
+set levels  {lo mid hi}
+
+# Saturation margins of base/ in V. The bottom devices sit 0.2 to 0.25 V
+# apart by 10 mV, least at VCM, and MT2 above them all. OTA 2 has 5 mV more.
+proc margins {k} {
+    set result [dict create]
+    foreach device $::devices base {0.200 0.210 0.220 0.230 0.240 0.250 {}} {
+        foreach level $::levels offset {0.002 0.001 0.003} tail {0.300 0.280 0.260} {
+            set value [expr {$device eq "mt2" ? $tail : $base + $offset}]
+            dict set result sat_${device}_$level [expr {$value + ($k - 1)*0.005}]
+        }
+    }
+    return $result
+}
+
+# Operating point file of OTA k, with values of base/ changed by a dict.
+proc opfile {folder k {changes {}}} {
+    set values [dict create vocm_lo 1.649 vocm_mid 1.651 vocm_hi 1.652]
+    set values [dict merge $values [margins $k]]
+    dict set values vcm_v 1.65
+    dict set values iavdd [expr {$k == 1 ? 75e-6 : 45e-6}]
+    dict set values vibias 2.17
+    dict set values step_up_s 5e-8
+    dict set values step_down_s 5.51e-7
+    dict set values step_end_s 1.05e-6
+    foreach {net value} {vbp 2.31 nb 3.08 nt 3.07 nsp 3.06 nsn 3.06 ncp 3.08 ncn 3.08 tail 2.5} {
+        dict set values net_$net $value
+    }
     set lines {}
-    foreach {name value} {
-        vcm_v     1.650000000000e+00
-        vocm_gmid 1.651000000000e+00
-        vocm_glo  1.649000000000e+00
-        vocm_ghi  1.652000000000e+00
-        vocm_ph1  1.648500000000e+00
-        vocm_ph2  1.651200000000e+00
-        vicm_glo  1.350000000000e+00
-        vicm_ghi  1.950000000000e+00
-        iavdd     $supply
-        vibias    2.170000000000e+00
-    } {
-        set value [subst $value]
+    foreach {name value} [dict merge $values $changes] {
+        if {![catch {format %.12e $value} text]} {
+            set value $text
+        }
         lappend lines "$name = $value"
     }
-    save $folder ota_op.txt $lines
+    save $folder ota${k}_op.txt $lines
 }
 
 # ---------------------------------------------------------------------------
 # cases
 # ---------------------------------------------------------------------------
 
-opfile base
-gainfile base 72 70 74
-loopfile base ota_loop_ph1.txt [pole 70 1e3 10e6] 10e6
-loopfile base ota_loop_ph2.txt [pole 65 1e3 7e6] 7e6
-cmfile base ota_cmloop_ph1.txt 75
-cmfile base ota_cmloop_ph2.txt 72
-stepfile base
+foreach folder [glob -nocomplain -type d [file join $here *]] {
+    file delete -force $folder
+}
 
-loopfile hand ota_loop_ph2.txt [expr {10e6*sqrt(3)}] 10e6
-loopfile pm_below ota_loop_ph2.txt [pole 59.9 1e3 12.5e6] 12.5e6
-loopfile pm_above ota_loop_ph2.txt [pole 60.1 1e3 12.5e6] 12.5e6
-loopfile pm_order ota_loop_ph1.txt [pole 62 1e3 10e6] 10e6
-loopfile pm_order ota_loop_ph2.txt [pole 70 1e3 10e6] 10e6
-cmfile cm_order ota_cmloop_ph1.txt 50
-gainfile gain_order 72 74 70
-gainfile gain_middle 71 73 72
-gainfile gain_below 72 59.9 74
+# base: the ota deck of both OTAs and the decks of each
+foreach k {1 2} {
+    set more [expr {$k - 1}]
+    gainfile base $k [expr {72 + $more}] [expr {70 + $more}] [expr {74 + $more}]
+    loopfile base ota_loop${k}_ph1.txt [expr {70 + $more}] 10e6 10
+    loopfile base ota_loop${k}_ph2.txt [expr {65 + $more}] 7e6 10
+    opfile base $k
+    foreach {level phase margin fc} {lo 1 72 10e6 lo 2 66 7e6 hi 1 70 10e6 hi 2 64 7e6} {
+        loopfile base ota${k}_loop_${level}_ph$phase.txt [expr {$margin + $more}] $fc 100
+    }
+    cmfile base ota${k}_cmloop_ph1.txt [expr {75 + $more}]
+    cmfile base ota${k}_cmloop_ph2.txt [expr {72 + $more}]
+    stepfile base $k 5 10 12.5 2
+}
 
-# garbled: one number of the base file broken
-file mkdir [file join $here garbled]
-set channel [open [file join $here base ota_loop_ph1.txt]]
+foreach k {1 2} {
+
+    # hand-computed loop
+    loopfile hand ota_loop${k}_ph2.txt hand {} 10
+    loopfile hand ota${k}_loop_hi_ph2.txt hand {} 100
+
+    # gain: limits and each common mode the least
+    gainfile gain_below $k 72 59.9 74
+    gainfile gain_above $k 72 60.1 74
+    gainfile gain_mid $k 68 70 74
+    gainfile gain_hi $k 72 70 68
+
+    # margin at VCM: limits and phase 1 the least
+    loopfile pm_below ota_loop${k}_ph2.txt 59.9 12.5e6 10
+    loopfile pm_above ota_loop${k}_ph2.txt 60.1 12.5e6 10
+    loopfile pm_order ota_loop${k}_ph1.txt 62 10e6 10
+
+    # margin at the edges: limits and each other member the least
+    loopfile edges_below ota${k}_loop_hi_ph2.txt 59.9 12.5e6 100
+    loopfile edges_above ota${k}_loop_hi_ph2.txt 60.1 12.5e6 100
+    foreach {level phase} {lo 1 lo 2 hi 1} {
+        loopfile edges_${level}_ph$phase ota${k}_loop_${level}_ph$phase.txt 62 10e6 100
+    }
+
+    # CMFB margin: limits and phase 1 the least
+    cmfile cmpm_below ota${k}_cmloop_ph2.txt 44.9
+    cmfile cmpm_above ota${k}_cmloop_ph2.txt 45.1
+    cmfile cm_order ota${k}_cmloop_ph1.txt 50
+
+    # common-mode error: limits and each level the largest
+    opfile cmerr_below $k {vocm_hi 1.6999}
+    opfile cmerr_above $k {vocm_lo 1.5999}
+    opfile cmerr_lo $k {vocm_lo 1.645}
+    opfile cmerr_mid $k {vocm_mid 1.6446}
+
+    # saturation: limits, and each device at each level the least
+    opfile sat_below $k {sat_mc1n_hi 0.0499}
+    opfile sat_above $k {sat_mc1n_hi 0.0501}
+    opfile tailsat_below $k {sat_mt2_lo 0.0499}
+    opfile tailsat_above $k {sat_mt2_lo 0.0501}
+    foreach device $devices {
+        foreach level $levels {
+            opfile sat_${device}_$level $k [list sat_${device}_$level 0.030]
+        }
+    }
+
+    # slew: each slope the least, the first edge the larger excursion
+    stepfile step_order $k 5 10 12.5 10
+    stepfile sr_outn_fall $k 5 1 12.5 2
+    stepfile sr_outp_fall $k 5 10 1 2
+}
+
+# garbled: a broken number in one file of each deck
+foreach {source name} {base ota_loop1_ph1.txt base ota1_cmloop_ph2.txt base ota2_step.txt} {
+    set channel [open [file join $here $source $name]]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    regsub {e([-+])} [lindex $lines 40] {e\1x} line
+    lset lines 40 $line
+    save garbled $name $lines
+}
+
+# garbled lines: a short row, an op line without '=' and a wrong header
+set channel [open [file join $here base ota_gain2.txt]]
 set lines [split [string trimright [read $channel] "\n"] "\n"]
 close $channel
-regsub {e\+} [lindex $lines 40] {e+x} line
-lset lines 40 $line
-save garbled ota_loop_ph1.txt $lines
+lset lines 12 [lrange [lindex $lines 12] 0 end-1]
+save garbled_line ota_gain2.txt $lines
+opfile garbled_line 1 {vocm_mid {1.651 V}}
+set channel [open [file join $here base ota2_loop_lo_ph1.txt]]
+set lines [split [string trimright [read $channel] "\n"] "\n"]
+close $channel
+lset lines 0 [header {frequency vx vx vy vy iy iy ix ix}]
+save garbled_line ota2_loop_lo_ph1.txt $lines
 
-opfile nonfinite nan
+# non-finite values, one in each deck
+set channel [open [file join $here base ota_gain1.txt]]
+set lines [split [string trimright [read $channel] "\n"] "\n"]
+close $channel
+lset lines 5 [lreplace [lindex $lines 5] 2 2 nan]
+save nonfinite ota_gain1.txt $lines
+opfile nonfinite 1 {iavdd nan}
+opfile nonfinite 2 {sat_mt2_hi inf}
 
-# no crossing: a loop that stays above unity to 1 GHz
-file mkdir [file join $here nocross]
-set lines [list [header {frequency vx vx vy vy ix ix iy iy}]]
-foreach f [grid] {
-    set t [cdiv {1e4 0} [list 1 [expr {$f/1e6}]]]
-    set t [cadd $t {2 0}]
-    lappend lines [row [list $f {*}[cneg $t] 1 0 -1e30 0 1 0]]
+# no crossing: loops that stay above unity to 1 GHz, at VCM for OTA 1 and at
+# VCM - 0.3 V in phase 1 for the deck of OTA 2
+foreach {name start} {ota_loop1_ph1.txt 10 ota2_loop_lo_ph1.txt 100} {
+    set lines [list [header {frequency vx vx vy vy ix ix iy iy}]]
+    foreach f [grid $start] {
+        set t [cdiv {1e4 0} [list 1 [expr {$f/1e6}]]]
+        set t [cadd $t {2 0}]
+        lappend lines [row [list $f {*}[cneg $t] 1 0 -1e30 0 1 0]]
+    }
+    save nocross $name $lines
 }
-save nocross ota_loop_ph1.txt $lines
 
 # open CMFB loop: the outputs do not follow VCM, so T = H/(1 - H) stays far
 # below unity, and the output common mode sits 1.2 V off VCM
-file mkdir [file join $here cmopen]
-foreach name {ota_cmloop_ph1.txt ota_cmloop_ph2.txt} {
-    set lines [list [header {frequency vocm vocm vcmd vcmd}]]
-    foreach f [grid] {
-        lappend lines [row [list $f 1e-3 0 1 0]]
+foreach k {1 2} {
+    foreach phase {1 2} {
+        set lines [list [header {frequency vocm vocm vcmd vcmd}]]
+        foreach f [grid 100] {
+            lappend lines [row [list $f 1e-3 0 1 0]]
+        }
+        save cmopen ota${k}_cmloop_ph$phase.txt $lines
     }
-    save cmopen $name $lines
+    opfile cmopen $k {vocm_mid 2.85}
 }
-opfile cmopen
-set channel [open [file join $here cmopen ota_op.txt]]
-set text [read $channel]
-close $channel
-regsub {vocm_ph2 = \S+} $text {vocm_ph2 = 2.850000000000e+00} text
-set channel [open [file join $here cmopen ota_op.txt] w]
-puts -nonewline $channel $text
-close $channel
+
+# missing net: NT is not in the netlist of OTA 1, so its tie holds it at -1 V
+opfile nonet 1 {net_nt -1}
+
+# no step: OUTP of OTA 1 does not move
+stepfile nostep 1 0 10 12.5 2
