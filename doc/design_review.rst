@@ -1,69 +1,179 @@
-=====================================
-Cases from the second plan review
-=====================================
+=============
+Review table
+=============
 
-1. Scope
+1. Cases
 ========
 
-The cases below were found by reading the plan and the specification. Each one that held is kept here with the
-run or rule that answers it. A case whose part is not built yet is answered by a rule in that part's design note
-and by a row of signoff/pending.
+The following table holds every failing case that a review of the design has found: the findings of the review of
+the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5) and the faults that simulation
+of the first OTA showed (R1 to R7). Severity is high where the block misses a row or stops working, medium where a
+check can pass a faulty design or a figure is wrong, and low where only a report is wrong. A case is covered only by
+a test or run that exists and passes. A case whose part is not built yet names the part that it waits for, and its
+rows stand in signoff/pending.
 
-2. Cases
-========
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
 
-2.1 relosc frequency follows its reference current
---------------------------------------------------
-
-With a comparator threshold that does not scale with the ramp current, the oscillator frequency is proportional to
-that current. A reference whose current goes as 1/mobility rises by about 1.5 from 27 C to 125 C, so CLK would run
-near 1.5 MHz at the hot corners, where the OTAs are slowest. No locked row bounds the frequency, and the sndr bench
-clocks the modulator at a fixed 1.024 MHz, so nothing would catch it. Choosing the fixed threshold so that the
-osc_simple_mirror fault gets caught makes the design weaker for a fault's sake, which the project does not do.
-
-The case holds. relosc is not built yet. Its design note now makes the threshold from the reference current in a
-matched rppd, bounds the frequency by the project row osc_freq at every corner, and has the sndr bench clock at each
-corner's measured CLK. The row osc_freq is on the pending list until relosc and its osc bench exist.
-
-2.2 The power-up bench can pass a dead start-up circuit
--------------------------------------------------------
-
-A 10 us ramp injects 0.33 uA per pF of stray coupling, which can start the reference without a working start-up
-circuit, and the first CLK edge can come from the divide-by-two flip-flop powering up high. The case holds. relosc
-is not built yet. Its design note now requires, at every corner, a second start from the forced zero-current state
-with AVDD static, and 16 consecutive CLK periods within 10 % of the steady period in place of one edge. The
-power-up rows are on the pending list.
-
-2.3 IBIAS has no direction or value
------------------------------------
-
-The case holds for the plan, which said only that IBOUT copies the reference current. The port tables of the sdm2
-and relosc design notes now state it: relosc's IBOUT sources 5 uA nominal from a PMOS mirror output, sdm2's IBIAS
-sinks it into an NMOS diode to AVSS, and the pin sits between 0.8 V and 1.3 V. Inside sdm2 the bias block turns it
-into a current that each OTA's IBIAS pin sources from its own PMOS diode. The supply bench, which joins the blocks,
-is not built yet. Its rows for the OTA tail currents and for DOUT's mean following a DC input are on the pending
-list.
-
-2.4 Phase margin in both phases of the first integrator
--------------------------------------------------------
-
-The plan probed the first OTA only in its integration phase. In the sampling phase Cs1 is off the summing node, so
-the feedback factor rises, and the second integrator's Cs2 loads the output. The case holds in that either phase can
-set the margin, and the ota bench now probes both. Each configuration carries the capacitors that are connected in
-it (Cs1 + Cp on the summing node in phase 2, Cp alone in phase 1, Cs2 at the output in phase 1 only), and pm1_deg is
-the smaller of the two margins, with pm1_ph1_deg and pm1_ph2_deg printed beside it. With Cs2 = 0.5 pF the output
-load is 1.12 pF a side in phase 2 against 0.89 pF in phase 1, so for this design phase 2 gives the smaller margin at
-every corner (section 3 of the sdm2_ota1 report). The case's figure of about 50 degrees in phase 1 assumed
-Cs2 = 1 pF and does not apply to the design as built.
-
-2.5 Common mode of the summing nodes
-------------------------------------
-
-The first integrator's summing nodes settle at VCM + Vref,cm − Vin,cm, which the CMFB can't correct. The case holds.
-The sdm2 design note now limits the input common mode to VCM ± 0.2 V and the reference common mode to VCM ± 0.1 V,
-so the summing nodes stay within VCM ± 0.3 V. The ota bench measures the open-loop gain with the input common mode at
-VCM − 0.3 V, VCM and VCM + 0.3 V at every corner and reports the least as gain1_db. The loop probes and the slew
-transient still run at VCM only, so settling at the two ends of the range is not measured yet. The project row ota1_pm_cm_edges asks for the
-phase margin there and is on the pending list until the bench probes at both ends. At VCM + 0.3 V and
-AVDD = 3.0 V the tail cascode of the input pair leaves saturation on the schematic, while the tail current and the
-printed figures do not move.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A1
+     - CI over budget and over the 30-minute limit of one signoff run: 12 long transients at about 16
+       core-minutes each
+     - high
+     - One sndr record a corner at -6 dBFS, a 4096-cycle ripple record, an AC PSRR row in place of ripple
+       mismatch, `minutes` on every long bench, the extracted core's cost per cycle measured before layout
+     - Waits for sdm2_core and the sndr bench. The CI run of the OTAs is timed in the sdm2_ota1 report, section 6
+   * - A2
+     - Sampled kT/C noise sized from .noise over the band misses the folded thermal term, and densities fixed at
+       27 C miss by more than 1 dB at the temperature corners
+     - high
+     - Seeded trrandom sources held for one sampling period, sized in each run at its own corner from .noise
+       integrated past 1/(2 pi Ron Cs)
+     - Waits for the switches, Cs1 and the noise bench
+   * - A3
+     - A switched-capacitor CMFB has no DC path, so .op fails or rails the outputs
+     - high
+     - Continuous-time CMFB (a differential difference pair) in both OTAs, bench nodes without a DC path tied
+       through 1 TOhm
+     - Rows ota1_cm and ota2_cm (output common mode) at every corner on the extracted cells, and the fault
+       ota1_cmfb_open, which must fail ota1_cm
+   * - A4
+     - model_gap reads a parameter file that does not exist during the run
+     - medium
+     - The sndr deck measures the OTA parameters on extracted fixtures in the same run and corner
+     - Waits for the behavioural model and the sndr bench
+   * - A5
+     - The simple-mirror fault cannot fail the pushing row
+     - medium
+     - The patched relosc is run on the schematic pushing bench, and listed as a miss if it passes
+     - Waits for relosc
+   * - A6
+     - The tail fault may fail no row
+     - medium
+     - The fault ota1_tail_eighth targets ota1_cm. The slew and unity-gain rows take their limits from the
+       behavioural model
+     - ota1_tail_eighth in CI. The slew and unity-gain rows wait for the behavioural model
+   * - A7
+     - A self-biased reference has a zero-current state that no bench enters
+     - high
+     - A start-up circuit and a power-up bench from 0 V and from the forced zero-current state
+     - Waits for relosc
+   * - A8
+     - An analog configuration whose rows are all stretch rows cannot pass
+     - medium
+     - signoff/tiles.toml of kind cells with library.row = false
+     - Waits for signoff/tiles.toml and the generators caparray and route
+   * - A9
+     - The oscillator frequency follows the absolute rppd and cap_cmim values (-19 % at ss_hot, +25 % at
+       ff_cold)
+     - medium
+     - osc_freq is bounded by what the modulator tolerates, shown by OTA settling at the fastest clock
+     - Waits for relosc and the osc bench
+   * - A10
+     - SNDR bins fixed at 1.024 MHz overstate the margin by 3.4 dB when the clock is slow
+     - medium
+     - Tone bin and band edge computed from the bench's clock
+     - Waits for the SNDR code and the sndr bench
+   * - A11
+     - Start-up judged by CLK alone passes a starved reference
+     - medium
+     - Start-up counts once IBOUT is within 10 % and 16 CLK periods hold
+     - Waits for relosc and the power-up bench
+   * - A12
+     - The model gap cannot see a wrong settling model
+     - medium
+     - One-point comparison of the model's one-phase error with a transient of the extracted first OTA
+     - Waits for the behavioural model
+   * - A13
+     - CI over 60 minutes on 2 cores: the OTA faults re-ran the whole ota bench at every corner
+     - high
+     - Bench ota holds the locked figures of both OTAs, and ota1 and ota2 hold each OTA's project rows, so a
+       fault re-runs only its own OTA's bench. One instance a rig, 10 points a decade, a shorter step, and the
+       project's own extraction with merged fingers. The OTA1 half of ota plus ota1 took 30.4 core-s at tt
+       against 144.2 for the old deck on the same extraction
+     - Clean-clone CI on 2 cores, in the sdm2_ota1 report, section 6
+   * - A14
+     - osc_simple_mirror cannot fail pushing, and the noise check is circular for the OTA
+     - medium
+     - The fault is listed as a miss with its calculation, a row holds IBOUT's line regulation, and hand points
+       stand beside the noise bench
+     - Waits for relosc and the noise bench
+   * - P1
+     - relosc's frequency follows its reference current with a fixed threshold
+     - high
+     - The threshold is made by the reference current in a matched rppd (relosc design note, section 3)
+     - Waits for relosc and the osc bench
+   * - P2
+     - The power-up bench can pass a dead start-up circuit
+     - high
+     - A second start from the forced zero-current state with AVDD static, and 16 good periods
+     - Waits for relosc and the power-up bench
+   * - P3
+     - IBIAS had no direction or value
+     - medium
+     - Port tables of the sdm2 and relosc design notes: IBOUT sources 5 uA, IBIAS sinks it, 0.8 to 1.3 V
+     - Waits for the supply bench, which joins the blocks
+   * - P4
+     - The first OTA was probed only in its integration phase
+     - medium
+     - Both phases are probed with the capacitors of each, and pmK_deg is the smaller margin
+     - Bench ota at every corner
+   * - P5
+     - The summing nodes settle at VCM + Vref,cm - Vin,cm, which the CMFB cannot correct
+     - medium
+     - Input common mode within VCM +- 0.2 V and reference common mode within VCM +- 0.1 V (sdm2 design note)
+     - Gain at VCM - 0.3 V, VCM and VCM + 0.3 V (bench ota), rows ota1_pm_cm_edges and ota2_pm_cm_edges (loop
+       probes at both ends)
+   * - R1
+     - The cascode bias is a fixed I R drop, so at ss with bcs passives, 125 C and 3.0 V the mirror's bottom
+       devices sat 2 to 6 mV inside the linear region
+     - high
+     - The cascodes run at a fifth of the bottom devices' current density (units of 20/0.4 against 10/1), so
+       their gate-source voltage is lower by a drop that rises with temperature as vdsat does, and the wider
+       bottom units lower vdsat. The bias string is four rppd 0.5/24
+     - Rows ota1_sat and ota2_sat (least vds - vdsat of the six bottom devices, at least 50 mV) at the seven
+       corners on the extracted cells, and the crossings run once (sdm2_ota1 report, section 4)
+   * - R2
+     - The tail cascode MT2 left saturation with the summing nodes at VCM + 0.3 V at ss, -40 C, 3.0 V
+     - high
+     - The input pair's bulk moves to its tail, and the pair becomes 10/0.5, which lowers its gate-source
+       voltage by about 0.16 V there
+     - Rows ota1_tail_sat and ota2_tail_sat, and the loop probes at the ends of the summing-node range (rows
+       ota1_pm_cm_edges and ota2_pm_cm_edges)
+   * - R3
+     - Slow transistors with fast passives cost about 10 degrees of phase margin, and no locked corner has them
+     - high
+     - Corners ss_hot_bcs and ff_cold_wcs in signoff/sdm.toml. The other crossings are run once outside CI
+     - Every row at seven corners in CI, and the crossings table of each OTA report
+   * - R4
+     - sr1 was the slope of the differential output, whose two edges are mirror images
+     - low
+     - The slope of each output on each edge and the output common-mode excursion are printed
+     - Slew cases in tests/ota_post.test, and one point against a hand calculation (sdm2_ota1 report, section 3)
+   * - R5
+     - The mirror stacked its drain buses as bias, tail, outp, outn, cmfbp, cmfbn, so OUTP-TAIL was 24.1 fF
+       against OUTN-TAIL 2.4 fF, and the second Miller capacitor was not a mirror image
+     - medium
+     - tiles::mirror -shields 1 puts a source bus between neighbouring drain buses, the branch order is
+       palindromic, CCN is placed as the mirror image of CCP, and the P and N routes are mirror images
+     - checks/symmetry.tcl (every coupling of at least 1 fF within 20 % of its mirror image) with its tests, run
+       on both extracted OTAs in make test
+   * - R6
+     - Under mismatch the ota bench was ten separate OTAs, so the Middlebrook probe combined a voltage injection
+       on one copy with a current injection on another
+     - medium
+     - One gain-rig and one integrator-rig instance a deck, with the configurations set by alter between runs
+     - tests/ota_decks.test holds the decks to their generator
+   * - R7
+     - tiles::row drew contacts that broke Cnt.c at a finger of 0.295 um, and the generators accepted fingers
+       under the hv models' 0.30 um
+     - medium
+     - The dogbone is drawn whenever a finger is under 0.30 um, and every MOS generator refuses a finger or length
+       outside the model range
+     - Range tests just past each end in tests/tiles_args.test, and dogbone rows clean in Magic's DRC in
+       tests/tiles_draw.test
