@@ -127,6 +127,7 @@ proc constants {ks step} {
     append text ".param vcm    = {vdd/2}\n"
     append text ".param ibsink = 5u\n"
     append text ".param rtie   = 1e12\n"
+    append text ".param rsum   = 1e9\n"
     foreach k $ks {
         append text "\n* [ota $k about]\n"
         foreach key {cs cf cpar cwire cnext} {
@@ -200,10 +201,14 @@ proc integratorrig {k step replicas} {
 * current probe, and vcmd on the VCM pin for the CMFB loop. ix runs from the
 * pin into the junction and iy from the junction into the integrator side.
 *
-* The summing nodes are tied through rtie to VCM plus half the differential
+* The summing nodes are tied through rsum to VCM plus half the differential
 * output. A tie straight to the outputs also feeds their common mode back to
 * the input pair, and .op can then settle with the outputs high and the pair
-* off. A tie to VCM alone leaves the differential gain open at DC.
+* off. A tie to VCM alone leaves the differential gain open at DC. Each device
+* instance on a summing node leaks about a pA (ngspice's gmin), which moved
+* the nodes by up to 16 mV through 1 TOhm and the loop gain by 3 %, so the
+* tie is 1 GOhm. Against Cf and the summing-node capacitance its corner lies
+* at 30 to 150 Hz, far below every crossover.
 .subckt integrator@k vcm avdd
 xdut  sump sumn xp xn cmin ibias avdd_d 0 @cell
 vsup  avdd avdd_d 0
@@ -234,10 +239,10 @@ vdrn  drvn 0 @drivn
 * summing-node ties
 etn   tn vcm yp yn 0.5
 vtn   tm tn dc 0
-rtn   tm sumn {rtie}
+rtn   tm sumn {rsum}
 etp   tp vcm yn yp 0.5
 vtp   tq tp dc 0
-rtp   tq sump {rtie}
+rtp   tq sump {rsum}
 }]
     if {$replicas} {
         append text "\n"
