@@ -274,42 +274,75 @@ proc crossing {name rows column after target rising} {
     unmeasured "$name never reaches [format %.4g $target] V after $after s"
 }
 
-# Single-ended slopes from 20 % to 80 % of each output's transition in V/us,
-# as a dict {outp_rise outn_fall outp_fall outn_rise}, and the largest
-# excursion of the output common mode from its level before each edge in V,
-# as {first second}. The first edge drives OUTP up and OUTN down.
+# Value of a column at a time, interpolated between the samples around it.
+proc sample {rows column time} {
+    set previous {}
+    foreach row $rows {
+        set now [lindex $row 0]
+        set value [lindex $row $column]
+        if {$now >= $time} {
+            if {$previous eq "" || $now == $time} {
+                return $value
+            }
+            lassign $previous timeold valueold
+            return [expr {$valueold + ($value - $valueold)*($time - $timeold)/($now - $timeold)}]
+        }
+        set previous [list $now $value]
+    }
+    return $value
+}
+
+# Slopes of both outputs in V/us, as a dict {outp_rise outn_fall outp_fall
+# outn_rise}, and the largest excursion of the output common mode from its
+# level before each edge in V, as {first second}. The first edge drives OUTP
+# up and OUTN down. On each edge both outputs are read over one window, from
+# the 20 % to the 80 % crossing of OUTP - OUTN, as change over time. A window
+# of each output's own caught either the fast fall after the kick through Cs
+# and Cf or the slow common-mode recovery after it, while the differential
+# output crosses both points on one steady ramp.
 proc slews {name times} {
     set rows {}
     foreach row [table $name {time outp outn}] {
         lassign $row time outp outn
-        lappend rows [list $time $outp $outn [expr {($outp + $outn)/2}]]
+        lappend rows [list $time $outp $outn [expr {($outp + $outn)/2}] [expr {$outp - $outn}]]
     }
     lassign $times first second end
     if {!($first < $second && $second < $end)} {
         fail "$name: step times $first, $second and $end s are out of order"
     }
     set marks [list $first $second $end]
-    set slopes [dict create]
-    foreach column {1 2} output {outp outn} {
-        set levels {}
+
+    # levels before each edge and before the end
+    foreach column {1 2 4} output {outp outn differential} {
+        set levels($output) {}
         foreach mark $marks {
-            lappend levels [level $name $rows $column [expr {$mark - $::window}] $mark]
-        }
-        foreach start [lrange $marks 0 1] from [lrange $levels 0 1] to [lrange $levels 1 2] \
-                rising [expr {$output eq "outp" ? {1 0} : {0 1}}] {
-            set edge [expr {$rising ? "rise" : "fall"}]
-            set span [expr {$to - $from}]
-            if {abs($span) < 0.05 || ($span > 0) != $rising} {
-                unmeasured "$name: $output moves by [format %.3g $span] V where it should ${edge}"
-            }
-            set low [crossing $name $rows $column $start [expr {$from + 0.2*$span}] $rising]
-            set high [crossing $name $rows $column $low [expr {$from + 0.8*$span}] $rising]
-            if {$high <= $low} {
-                unmeasured "$name: no time between the 20 % and 80 % points of $output"
-            }
-            dict set slopes ${output}_$edge [expr {0.6*abs($span)/($high - $low)*1e-6}]
+            lappend levels($output) [level $name $rows $column [expr {$mark - $::window}] $mark]
         }
     }
+
+    # window of the differential output, then both outputs across it
+    set slopes [dict create]
+    foreach start [lrange $marks 0 1] index {0 1} rising {1 0} {
+        foreach output {outp outn} sense [list $rising [expr {!$rising}]] {
+            set span [expr {[lindex $levels($output) $index+1] - [lindex $levels($output) $index]}]
+            if {abs($span) < 0.05 || ($span > 0) != $sense} {
+                unmeasured "$name: $output moves by [format %.3g $span] V where it should [expr {$sense ? "rise" : "fall"}]"
+            }
+        }
+        set from [lindex $levels(differential) $index]
+        set span [expr {[lindex $levels(differential) $index+1] - $from}]
+        set low [crossing $name $rows 4 $start [expr {$from + 0.2*$span}] $rising]
+        set high [crossing $name $rows 4 $low [expr {$from + 0.8*$span}] $rising]
+        if {$high <= $low} {
+            unmeasured "$name: no time between the 20 % and 80 % points of the differential output"
+        }
+        foreach output {outp outn} column {1 2} sense [list $rising [expr {!$rising}]] {
+            set change [expr {[sample $rows $column $high] - [sample $rows $column $low]}]
+            dict set slopes ${output}_[expr {$sense ? "rise" : "fall"}] [expr {abs($change)/($high - $low)*1e-6}]
+        }
+    }
+
+    # common-mode excursion
     set excursions {}
     foreach start [lrange $marks 0 1] stop [lrange $marks 1 2] {
         set base [level $name $rows 3 [expr {$start - $::window}] $start]

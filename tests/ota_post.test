@@ -160,17 +160,47 @@ test ota_post-base-7 {saturation margins, least over the levels and each device 
         sat1_mc1p_mv sat1_mc1n_mv sat1_mt2_mv} 1] [rounded [dict get $base ota2] {sat2_mv tailsat2_mv sat2_mt2_mv} 1]
 } -result {{201.0 211.0 201.0 211.0 221.0 231.0 241.0 251.0 280.0} {206.0 216.0 285.0}}
 
-# The first edge moves OUTP up at 5 V/us and OUTN down at 10 V/us, so when OUTN
-# has moved its 0.25 V OUTP has moved 0.125 V and the common mode sits
-# (0.125 - 0.25)/2 = -62.5 mV off. The second edge moves OUTP down at 12.5 V/us
-# and OUTN up at 2 V/us: after 20 ns the common mode is (0.04 - 0.25)/2 =
-# -105 mV off.
+# Each output's slope is read over the window from the 20 % to the 80 %
+# crossing of OUTP - OUTN, which moves 0.5 V on each edge. The first edge
+# moves OUTP up at 5 V/us and OUTN down at 10 V/us, so OUTP - OUTN rises at
+# 15 V/us until OUTN stops after 25 ns at 0.375 V and then at 5 V/us. Its
+# window runs from 0.1/15 = 6.667 ns to 25 + 0.025/5 = 30 ns, 23.333 ns, in
+# which OUTP moves at 5 V/us throughout and OUTN moves 0.25 - 0.0667 =
+# 0.1833 V, 7.857 V/us. The second edge moves OUTP down at 12.5 V/us and OUTN
+# up at 2 V/us, so OUTP - OUTN falls at 14.5 V/us until OUTP stops after 20 ns
+# at 0.29 V and then at 2 V/us. Its window runs from 0.1/14.5 = 6.897 ns to
+# 20 + 0.11/2 = 75 ns, 68.103 ns, in which OUTP moves 0.25 - 0.0862 =
+# 0.1638 V, 2.405 V/us, and OUTN moves at 2 V/us throughout.
+#
+# When OUTN has moved its 0.25 V on the first edge, OUTP has moved 0.125 V
+# and the common mode sits (0.125 - 0.25)/2 = -62.5 mV off. On the second
+# edge, after 20 ns, the common mode is (0.04 - 0.25)/2 = -105 mV off.
 foreach k {1 2} {
-    test ota_post-base-8.$k "single-ended slopes and common-mode dip of OTA $k" -body {
+    test ota_post-base-8.$k "slopes over the differential window and common-mode dip of OTA $k" -body {
         rounded [dict get $base ota$k] [list sr${k}_outp_rise_v_per_us sr${k}_outn_fall_v_per_us \
             sr${k}_outp_fall_v_per_us sr${k}_outn_rise_v_per_us sr${k}_v_per_us \
             cm${k}_step_first_mv cm${k}_step_second_mv cm${k}_step_mv]
-    } -result {5.000 10.000 12.500 2.000 2.000 62.500 105.000 105.000}
+    } -result {5.000 7.857 2.405 2.000 2.000 62.500 105.000 105.000}
+}
+
+# kick/ has the first edge as on the OTA. OUTN is kicked from 1.775 V up to
+# 2.275 V in 5 ns, falls to 1.625 V by 20 ns and creeps at 1.25 V/us to
+# 1.525 V at 100 ns, while OUTP - OUTN rises at 5 V/us from -0.25 to 0.25 V
+# and OUTP follows as their sum. The window runs from 0.1/5 = 20 ns to
+# 0.4/5 = 80 ns. OUTN moves 1.625 - 1.550 = 0.075 V in it, 1.25 V/us, and
+# OUTP moves 0.3 - 0.075 = 0.225 V, 3.75 V/us. The second edge is that of
+# base/. The common mode peaks at 5 ns, (2.050 + 2.275)/2 - 1.65 = 512.5 mV.
+#
+# Over a 20-80 % window of its own each output would read otherwise. OUTN
+# crosses 1.725 V in its fall, 5 + 15*0.55/0.65 = 17.692 ns, and 1.575 V in its
+# creep, 20 + 0.05/1.25 = 60 ns, so 0.15 V/42.308 ns = 3.545 V/us. OUTP crosses
+# 1.575 V and 1.725 V in the kick at 0.105 V/ns, 105 V/us, and the least would
+# be OUTN rising at 2 V/us.
+foreach k {1 2} {
+    test ota_post-kick-$k "a kicked falling output of OTA $k is read over the differential window" -body {
+        rounded [post ota$k kick] [list sr${k}_outp_rise_v_per_us sr${k}_outn_fall_v_per_us \
+            sr${k}_outp_fall_v_per_us sr${k}_outn_rise_v_per_us sr${k}_v_per_us cm${k}_step_first_mv]
+    } -result {3.750 1.250 2.405 2.000 1.250 512.500}
 }
 
 # ---------------------------------------------------------------------------
@@ -312,17 +342,33 @@ foreach device {mb1 mt1 ms1p ms1n mc1p mc1n mt2} {
     }
 }
 
-# slopes: OUTN rising the least in base/, then each of the others
-foreach {case member value} {base outn_rise 2 step_order outp_rise 5 sr_outn_fall outn_fall 1 sr_outp_fall outp_fall 1} {
+# Slopes: OUTN rising the least in base/, then each of the others. With both
+# outputs linear through a window the slower one reads its own slope. In
+# step_order the second edge moves OUTP down at 12.5 V/us and OUTN up at
+# 10 V/us, both through the window of 4.444 to 17.778 ns, and OUTP rising at
+# 5 V/us is the least. In sr_outn_fall OUTN falls at 1 V/us, OUTP - OUTN rises
+# at 6 V/us for 50 ns and then at 1 V/us, and the window of 16.667 to 150 ns
+# gives OUTP (0.25 - 0.0833)/133.333 ns = 1.25 V/us. In sr_outp_fall OUTP
+# falls at 1 V/us, OUTP - OUTN falls at 3 V/us for 125 ns and then at 1 V/us,
+# and the window of 33.333 to 150 ns gives OUTN (0.25 - 0.0667)/116.667 ns =
+# 1.571 V/us.
+foreach {case member value slopes} {
+    base         outn_rise 2 {5.000 7.857 2.405 2.000}
+    step_order   outp_rise 5 {5.000 7.857 12.500 10.000}
+    sr_outn_fall outn_fall 1 {1.250 1.000 2.405 2.000}
+    sr_outp_fall outp_fall 1 {5.000 7.857 1.000 1.571}
+} {
     test ota_post-order-sr-$member "slope of $member the least" -body {
         set result {}
         foreach k {1 2} {
             set run [post ota$k $case]
             lappend result [expr {[figure $run sr${k}_v_per_us] == [figure $run sr${k}_${member}_v_per_us]}] \
-                [near [figure $run sr${k}_v_per_us] $value 1e-6]
+                [near [figure $run sr${k}_v_per_us] $value 1e-6] \
+                [rounded $run [list sr${k}_outp_rise_v_per_us sr${k}_outn_fall_v_per_us \
+                    sr${k}_outp_fall_v_per_us sr${k}_outn_rise_v_per_us]]
         }
         set result
-    } -result {1 1 1 1}
+    } -result [list 1 1 $slopes 1 1 $slopes]
 }
 
 # common-mode excursion: the second edge the larger in base/, then the first

@@ -131,16 +131,12 @@ proc gainfile {folder k mid lo hi} {
 # step
 # ---------------------------------------------------------------------------
 
-# Edges at 50 ns and 551 ns, end at 1.05 us, as the decks step. Each output
-# moves 0.25 V on a straight ramp at its own slope (V/us): outp up and outn
-# down at the first edge, back at the second. Samples lie every 5 ns from 0
-# and from the second edge, and every ramp ends on a sample, so the
-# common-mode excursion is sampled at its peak. An output with a rise of 0
-# stays where it is.
-proc stepfile {folder k rise fall back return} {
-    lassign [list 50e-9 551e-9 1.05e-6 0.25] first second end swing
-    set low [expr {1.65 - $swing/2}]
-    set high [expr {1.65 + $swing/2}]
+# Edges at 50 ns and 551 ns, end at 1.05 us, as the decks step, and a swing
+# of 0.25 V an output. Samples lie every 5 ns from 0 and from the second edge.
+set edges [list 50e-9 551e-9 1.05e-6 0.25]
+
+proc steptimes {} {
+    lassign $::edges first second end
     set times {}
     for {set n 0} {$n*5e-9 < $second - 1e-12} {incr n} {
         lappend times [expr {$n*5e-9}]
@@ -149,8 +145,19 @@ proc stepfile {folder k rise fall back return} {
         lappend times [expr {$second + $n*5e-9}]
     }
     lappend times $end
+    return $times
+}
+
+# Each output moves on a straight ramp at its own slope (V/us): outp up and
+# outn down at the first edge, back at the second. Every ramp ends on a
+# sample, so the common-mode excursion is sampled at its peak. An output with
+# a rise of 0 stays where it is.
+proc stepfile {folder k rise fall back return} {
+    lassign $::edges first second end swing
+    set low [expr {1.65 - $swing/2}]
+    set high [expr {1.65 + $swing/2}]
     set lines [list [header {time outp outn}]]
-    foreach t $times {
+    foreach t [steptimes] {
         if {$t <= $second} {
             set up [expr {max(0.0, min($swing, ($t - $first)*$rise*1e6))}]
             set down [expr {max(0.0, min($swing, ($t - $first)*$fall*1e6))}]
@@ -163,6 +170,47 @@ proc stepfile {folder k rise fall back return} {
             set outn [expr {$low + $up}]
         }
         lappend lines [row [list $t $outp $outn]]
+    }
+    save $folder ota${k}_step.txt $lines
+}
+
+# Straight lines through a list of {time value} corners, flat past the ends.
+proc ramp {corners t} {
+    lassign [lindex $corners 0] timeold valueold
+    if {$t <= $timeold} {
+        return $valueold
+    }
+    foreach corner [lrange $corners 1 end] {
+        lassign $corner time value
+        if {$t <= $time} {
+            return [expr {$valueold + ($value - $valueold)*($t - $timeold)/($time - $timeold)}]
+        }
+        lassign $corner timeold valueold
+    }
+    return $valueold
+}
+
+# The first edge as on the OTA, with OUTP - OUTN rising at 5 V/us for 100 ns.
+# OUTN is kicked 0.5 V up in 5 ns, falls 0.65 V in the next 15 ns and creeps
+# the last 0.1 V in 80 ns. The second edge is that of base/.
+proc kickfile {folder k} {
+    lassign $::edges first second end swing
+    set low [expr {1.65 - $swing/2}]
+    set high [expr {1.65 + $swing/2}]
+    set outn [list [list $first $high] [list [expr {$first + 5e-9}] [expr {$high + 0.5}]] \
+        [list [expr {$first + 20e-9}] [expr {$high - 0.15}]] [list [expr {$first + 100e-9}] $low] \
+        [list $second $low] [list [expr {$second + 125e-9}] $high]]
+    set differential [list [list $first [expr {-$swing}]] [list [expr {$first + 100e-9}] $swing]]
+    set back [list [list $second $high] [list [expr {$second + 20e-9}] $low]]
+    set lines [list [header {time outp outn}]]
+    foreach t [steptimes] {
+        set n [ramp $outn $t]
+        if {$t <= $second} {
+            set p [expr {$n + [ramp $differential $t]}]
+        } else {
+            set p [ramp $back $t]
+        }
+        lappend lines [row [list $t $p $n]]
     }
     save $folder ota${k}_step.txt $lines
 }
@@ -283,6 +331,9 @@ foreach k {1 2} {
     stepfile step_order $k 5 10 12.5 10
     stepfile sr_outn_fall $k 5 1 12.5 2
     stepfile sr_outp_fall $k 5 10 1 2
+
+    # slew: the falling output kicked the wrong way, then fast, then slow
+    kickfile kick $k
 }
 
 # garbled: a broken number in one file of each deck

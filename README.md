@@ -35,15 +35,17 @@ The flow needs the following tools on PATH, with the IHP SG13G2 kit under $PDK_R
 
 The following table gives the folders of the repository.
 
-| Path        | Contents                                                        |
-|-------------|-----------------------------------------------------------------|
-| tiles/      | The primitive library, package tiles, one file per generator    |
-| cells/      | SPICE schematics, one subcircuit per file, the LVS reference    |
-| layout/     | Magic Tcl scripts that place primitives and route each cell     |
-| benches/    | ngspice decks and their Tcl post scripts                        |
-| signoff/    | sdm.toml, the locked limits copies and the open items (pending) |
-| tests/      | tclsh tests, own cases, planted faults (tests/faults)           |
-| doc/        | Design notes, review table (design_review.rst) and cell reports  |
+| Path        | Contents                                                             |
+|-------------|----------------------------------------------------------------------|
+| tiles/      | The primitive library, package tiles, one file per generator         |
+| cells/      | SPICE schematics, one subcircuit per file, the LVS reference         |
+| layout/     | Magic Tcl scripts that place primitives and route each cell          |
+| extract/    | The project's own extraction, parallel fingers merged into m         |
+| checks/     | The project's own layout checks (mirror-image couplings)             |
+| benches/    | ngspice decks, their generator and their Tcl post scripts            |
+| signoff/    | sdm.toml, the locked limits copies and the open items (pending)      |
+| tests/      | tclsh tests, own cases, planted faults (tests/faults)                |
+| doc/        | Design notes, cell reports and the review table (design_review.rst)  |
 
 Build output stays in build/, which is not committed. `make lock` copies the locked specification into signoff/; CI
 does not run it.

@@ -19,5 +19,6 @@ The following table lists the groups of folders.
 | gain_mid, gain_hi, pm_order, edges_*_ph*, cm_order, cmerr_lo, cmerr_mid | Another member of a least-of or largest-of set made the worst |
 | sat_DEVICE_LEVEL                           | One replicated device at one summing-node level made the least (30 mV) |
 | step_order, sr_outn_fall, sr_outp_fall     | Steps with another slope the least or the first edge's excursion the larger |
+| kick                                       | A first edge with the falling output kicked the wrong way, then falling fast and creeping, under a steady differential ramp |
 | garbled, garbled_line, nonfinite           | A broken number, line, header or value in one file of each deck        |
 | nocross, cmopen, nostep, nonet             | Loops that never cross unity, an open CMFB loop, an output that does not move and a replicated net missing from the netlist |
