@@ -6,11 +6,11 @@ Review table
 ========
 
 The following table holds every failing case that a review of the design has found: the findings of the review of
-the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5) and the faults that simulation
-of the first OTA showed (R1 to R7). Severity is high where the block misses a row or stops working, medium where a
-check can pass a faulty design or a figure is wrong, and low where only a report is wrong. A case is covered only by
-a test or run that exists and passes. A case whose part is not built yet names the part that it waits for, and its
-rows stand in signoff/pending.
+the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
+the first OTA showed (R1 to R7), and the weaknesses found while those were mended (R8 to R10). Severity is high where
+the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
+where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
+not built yet names the part that it waits for, and its rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +94,9 @@ rows stand in signoff/pending.
      - high
      - Bench ota holds the locked figures of both OTAs, and ota1 and ota2 hold each OTA's project rows, so a
        fault re-runs only its own OTA's bench. One instance a rig, 10 points a decade, a shorter step, and the
-       project's own extraction with merged fingers. The OTA1 half of ota plus ota1 took 30.4 core-s at tt
-       against 144.2 for the old deck on the same extraction
-     - Clean-clone CI on 2 cores, in the sdm2_ota1 report, section 6
+       project's own extraction with merged fingers. At tt the three decks take 14.8 core-s on the own extraction,
+       against 144.2 for the former deck on one OTA
+     - Clean-clone CI on 2 cores: 1 min 57 s (sdm2_ota1 report, section 6)
    * - A14
      - osc_simple_mirror cannot fail pushing, and the noise check is circular for the OTA
      - medium
@@ -137,23 +137,27 @@ rows stand in signoff/pending.
        their gate-source voltage is lower by a drop that rises with temperature as vdsat does, and the wider
        bottom units lower vdsat. The bias string is four rppd 0.5/24
      - Rows ota1_sat and ota2_sat (least vds - vdsat of the six bottom devices, at least 50 mV) at the seven
-       corners on the extracted cells, and the crossings run once (sdm2_ota1 report, section 4)
+       corners on the extracted cells: least 83 mV at ss_hot_bcs. The crossings run once outside CI: least 106 mV
+       (sdm2_ota1 report, section 4)
    * - R2
      - The tail cascode MT2 left saturation with the summing nodes at VCM + 0.3 V at ss, -40 C, 3.0 V
      - high
      - The input pair's bulk moves to its tail, and the pair becomes 10/0.5, which lowers its gate-source
        voltage by about 0.16 V there
      - Rows ota1_tail_sat and ota2_tail_sat, and the loop probes at the ends of the summing-node range (rows
-       ota1_pm_cm_edges and ota2_pm_cm_edges)
+       ota1_pm_cm_edges and ota2_pm_cm_edges). At ss, -40 C, 3.0 V, run once outside CI, the tail margin is
+       78 mV
    * - R3
      - Slow transistors with fast passives cost about 10 degrees of phase margin, and no locked corner has them
      - high
      - Corners ss_hot_bcs and ff_cold_wcs in signoff/sdm.toml. The other crossings are run once outside CI
-     - Every row at seven corners in CI, and the crossings table of each OTA report
+     - Every row at seven corners in CI (worst pm1_deg 71.8 and pm2_deg 70.0 degrees at ss_hot_bcs), and the
+       crossings table of each OTA report
    * - R4
      - sr1 was the slope of the differential output, whose two edges are mirror images
      - low
-     - The slope of each output on each edge and the output common-mode excursion are printed
+     - The slope of each output over the differential output's 20-80 % window on each edge and the output
+       common-mode excursion are printed. An output's own 20-80 % window proved ill-conditioned on the falling side
      - Slew cases in tests/ota_post.test, and one point against a hand calculation (sdm2_ota1 report, section 3)
    * - R5
      - The mirror stacked its drain buses as bias, tail, outp, outn, cmfbp, cmfbn, so OUTP-TAIL was 24.1 fF
@@ -167,8 +171,9 @@ rows stand in signoff/pending.
      - Under mismatch the ota bench was ten separate OTAs, so the Middlebrook probe combined a voltage injection
        on one copy with a current injection on another
      - medium
-     - One gain-rig and one integrator-rig instance a deck, with the configurations set by alter between runs
-     - tests/ota_decks.test holds the decks to their generator
+     - One gain-rig and one integrator-rig instance of each OTA a deck, with the configurations set by alter
+       between runs
+     - tests/ota_decks.test (every rig instantiated once in each deck, committed decks equal to the generator's)
    * - R7
      - tiles::row drew contacts that broke Cnt.c at a finger of 0.295 um, and the generators accepted fingers
        under the hv models' 0.30 um
@@ -177,3 +182,24 @@ rows stand in signoff/pending.
        outside the model range
      - Range tests just past each end in tests/tiles_args.test, and dogbone rows clean in Magic's DRC in
        tests/tiles_draw.test
+   * - R8
+     - The summing nodes were tied through 1 TOhm, so the pA that ngspice's gmin leaks at each device instance
+       moved them by up to 16 mV, and the phase margin differed by up to 1.24 degrees between the own and
+       signoff's extraction of the same layout (ff_cold_wcs)
+     - medium
+     - Summing-node ties of 1 GOhm, whose corner lies at 30 to 150 Hz
+     - Both extractions through the three benches at seven corners: gains agree to 0.0001 dB and margins within
+       0.0002 degrees (sdm2_ota1 report, section 6)
+   * - R9
+     - Each rppd body extracts as a node that holds only capacitance, so the operating point was singular and two
+       of seven runs of each OTA bench gave no value
+     - high
+     - ngspice's rshunt = 1e15 ohm in signoff/sdm.toml
+     - Every row of both OTAs gives a value at all seven corners in CI
+   * - R10
+     - The CMFB margin is read from the closed-loop response to VCM, not from a loop break, because the CMFB senses
+       the output pins inside the cell
+     - low
+     - None. A copy of the cell with a break at the CMFB diode read 0.3 to 0.8 degrees lower on the schematic of the
+       former sizing, against a row limit of 45 degrees and figures of 64.5 degrees and more
+     - The comparison recorded with the former sizing. It was not repeated on the present cells
