@@ -381,6 +381,24 @@ proc record {args} {
     }
 }
 
+# Margin and crossover of a loop in both integrator phases, read by MEASURE
+# from STEM_ph1.txt and STEM_ph2.txt. MARGIN_deg is the smaller margin.
+proc phases {measure stem margin crossover} {
+    set names [list ${margin}_deg ${margin}_ph1_deg ${margin}_ph2_deg ${crossover}_ph1_mhz ${crossover}_ph2_mhz]
+    set script "set ::loops \[list \[$measure ${stem}_ph1.txt\] \[$measure ${stem}_ph2.txt\]\]"
+    if {[attempt $names $script]} {
+        lassign $::loops first second
+        lassign $first phase1 frequency1
+        lassign $second phase2 frequency2
+        record \
+            ${margin}_deg        [expr {min($phase1, $phase2)}] \
+            ${margin}_ph1_deg    $phase1 \
+            ${margin}_ph2_deg    $phase2 \
+            ${crossover}_ph1_mhz [expr {$frequency1*1e-6}] \
+            ${crossover}_ph2_mhz [expr {$frequency2*1e-6}]
+    }
+}
+
 proc otafigures {k} {
     set ::k $k
 
@@ -399,18 +417,7 @@ proc otafigures {k} {
     }
 
     # loop margin at VCM, both phases
-    set names [list pm${k}_deg pm${k}_ph1_deg pm${k}_ph2_deg fc${k}_ph1_mhz fc${k}_ph2_mhz]
-    if {[attempt $names {
-        lassign [middlebrook ota_loop${k}_ph1.txt] phase1 frequency1
-        lassign [middlebrook ota_loop${k}_ph2.txt] phase2 frequency2
-    }]} {
-        record \
-            pm${k}_deg     [expr {min($::phase1, $::phase2)}] \
-            pm${k}_ph1_deg $::phase1 \
-            pm${k}_ph2_deg $::phase2 \
-            fc${k}_ph1_mhz [expr {$::frequency1*1e-6}] \
-            fc${k}_ph2_mhz [expr {$::frequency2*1e-6}]
-    }
+    phases middlebrook ota_loop$k pm$k fc$k
 }
 
 # ---------------------------------------------------------------------------
@@ -467,18 +474,7 @@ proc replicafigures {k} {
     }
 
     # CMFB loop, both phases
-    set names [list cmpm${k}_deg cmpm${k}_ph1_deg cmpm${k}_ph2_deg cmfc${k}_ph1_mhz cmfc${k}_ph2_mhz]
-    if {[attempt $names {
-        lassign [cmloop ota${k}_cmloop_ph1.txt] phase1 frequency1
-        lassign [cmloop ota${k}_cmloop_ph2.txt] phase2 frequency2
-    }]} {
-        record \
-            cmpm${k}_deg     [expr {min($::phase1, $::phase2)}] \
-            cmpm${k}_ph1_deg $::phase1 \
-            cmpm${k}_ph2_deg $::phase2 \
-            cmfc${k}_ph1_mhz [expr {$::frequency1*1e-6}] \
-            cmfc${k}_ph2_mhz [expr {$::frequency2*1e-6}]
-    }
+    phases cmloop ota${k}_cmloop cmpm$k cmfc$k
 
     # output common mode, largest error over the summing-node levels
     set error -1
