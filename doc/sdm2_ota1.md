@@ -214,8 +214,9 @@ The following table gives the time of one corner at tt on one core, plain ngspic
 | ota2, own extraction                              | 3.7     |
 | ota, ota1 and ota2 on signoff's extraction        | 57.8    |
 
-A run of .ci/run on a clean clone of commit a7366d4, with HOME empty and held to 2 of the machine's 8 cores by
-taskset, ended SIGNOFF OPEN after 1 min 57 s, with 351 tests passed and none failed. Of the signoff groups, drc took
-20 s, spec 43 s (the ota, ota1 and ota2 benches at seven corners) and faults 49 s (four OTA faults). The clean-clone
+A run of .ci/run on a clean clone of commit 42ed4fb, with HOME empty and held to 2 of the machine's 8 cores by
+taskset, ended SIGNOFF OPEN after 2 min 38 s, with 351 tests passed and none failed. Of the signoff groups, drc took
+26 s, spec 61 s (the ota, ota1 and ota2 benches at seven corners) and faults 63 s (four OTA faults). An earlier run
+of commit a7366d4 on the same two cores took 1 min 57 s. The clean-clone
 run of commit b7ef5a1 recorded at the previous landing, with one OTA, signoff's extraction and five corners, took
 16 min 20 s on two cores, of which faults took 726 s and spec 249 s.
