@@ -16,7 +16,7 @@ all: layout netlist extract
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/sdm2_ota.tcl $(TILES)
+build/gds/%.gds: layout/%.tcl layout/sdm2_ota.tcl extract/netlist.tcl $(TILES)
 	@mkdir -p build/gds build/layout/$*
 	cd build/layout/$* && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }

@@ -8,6 +8,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tiles]
 package require tiles
+source [file join $root extract netlist.tcl]
 
 namespace eval ota {
     variable root $::root
@@ -205,41 +206,39 @@ proc ota::read_table {table} {
 }
 
 # Every device of the table must be in the schematic with the table's w, l
-# and m, so that the drawing and the LVS reference move together.
+# and m, so that the drawing and the LVS reference move together. The
+# schematic is read by the extraction's netlist reader.
 proc ota::check_schematic {sizes} {
     variable root
     variable cell
     set file [file join $root cells $cell.spice]
-    if {[catch {open $file} channel]} {
-        fail "cannot read the schematic $file"
+    if {[catch {netlist::read $file} schematic]} {
+        fail "cannot read the schematic: $schematic"
+    }
+    if {![string equal -nocase [dict get $schematic name] $cell]} {
+        fail "$file holds .subckt [dict get $schematic name], not $cell"
     }
     set devices {}
-    foreach line [split [read $channel] \n] {
-        if {![regexp -nocase {^\s*(X\S+)\s} $line -> name]} continue
-        set params {m 1}
-        foreach {all key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
-            dict set params [string tolower $key] [string trimright $value uU]
-        }
-        dict set devices [string toupper $name] $params
+    foreach device [dict get $schematic devices] {
+        dict set devices [string toupper [dict get $device name]] $device
     }
-    close $channel
 
     dict for {group row} $sizes {
-        foreach device [dict get $row devices] {
-            set device [string toupper $device]
-            if {![dict exists $devices $device]} {
-                fail "table group $group names $device, which $file lacks"
+        foreach name [dict get $row devices] {
+            set name [string toupper $name]
+            if {![dict exists $devices $name]} {
+                fail "table group $group names $name, which $file lacks"
             }
-            foreach key {w l m} {
+            set device [dict get $devices $name]
+            foreach key {w l m} scale {1e6 1e6 1} default {{} {} 1} {
                 if {![dict exists $row $key]} continue
-                set drawn [dict get $row $key]
-                set params [dict get $devices $device]
-                if {![dict exists $params $key]} {
-                    fail "$device in $file has no $key"
+                if {[catch {netlist::param $device $key $default} value]} {
+                    fail $value
                 }
-                set wanted [dict get $params $key]
-                if {![string is double -strict $wanted] || abs($wanted - $drawn) > 1e-9} {
-                    fail "table group $group has $key $drawn, $device in $file has $key=$wanted"
+                set drawn [dict get $row $key]
+                set wanted [expr {$value * $scale}]
+                if {abs($wanted - $drawn) > 1e-9 * max(1.0, abs($drawn))} {
+                    fail "table group $group has $key $drawn, $name in $file has $key [format %.6g $wanted]"
                 }
             }
         }
