@@ -13,7 +13,9 @@
 
 # Loads per side. cpar is the summing-node parasitic, cwire what each output
 # drives in both phases (wiring, and the comparator input for the second
-# OTA), cnext what it drives in phase 1 only (the next integrator's Cs).
+# OTA), cnext what it drives in phase 1 only (the next integrator's Cs, and
+# for the second OTA the comparator's extra input capacitance while it
+# evaluates: 0.18 pF against 0.06 pF in reset on its extraction).
 # bottom and cascode give the gate net and the unit of the mirror's bottom
 # devices and of its cascodes.
 set otas {
@@ -36,7 +38,7 @@ set otas {
         cf      1p
         cpar    0.1p
         cwire   0.2p
-        cnext   0
+        cnext   0.1p
         vstep   1
         bottom  {net VBP   w 10u l 1u   ng 1}
         cascode {net IBIAS w 20u l 0.4u ng 1}

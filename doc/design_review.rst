@@ -7,7 +7,8 @@ Review table
 
 The following table holds every failing case that a review of the design has found: the findings of the review of
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
-the first OTA showed (R1 to R7), and the weaknesses found while those were mended (R8 to R10). Severity is high where
+the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
+the comparator and the logic models were built (C1 to C12). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
 not built yet names the part that it waits for, and its rows stand in signoff/pending.
@@ -203,3 +204,91 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - None. A copy of the cell with a break at the CMFB diode read 0.3 to 0.8 degrees lower on the schematic of the
        former sizing, against a row limit of 45 degrees and figures of 64.5 degrees and more
      - The comparison recorded with the former sizing. It was not repeated on the present cells
+   * - C1
+     - The NAND SR latch of the first comparator schematic loaded ON and OP with a gate capacitance that depended
+       on the stored state, which gave a systematic offset of 19 mV towards the last decision at tt
+     - high
+     - Two inverters drive the set and reset inputs of a NOR SR latch, so ON and OP see the same load in every
+       state
+     - comp bench on the extracted cell: offset -0.02 mV at tt without mismatch, and the comp_memory row at
+       every corner (sdm2_comp report, section 3)
+   * - C2
+     - With the input pair 4/1 (m = 2) and the cross-coupled devices 2/1, the offset sigma was 6.0 mV on the
+       schematic and the mean plus three sigma reached 19.0 mV against the 20 mV row
+     - high
+     - Input pair 4/1 with m = 8, cross-coupled devices 4/1 with m = 2, clocked tail 4/0.45 with m = 4
+     - Row comp_offset, 20 mismatch samples at tt on the extracted cell in CI
+   * - C3
+     - Under the trapezoidal rule one of 20 mismatch samples stopped with "Timestep too small" at the latch's
+       reset edge, and with gear alone one sample stopped on the first full-scale cycle, so the offset row had
+       no value
+     - medium
+     - The comp deck runs with method = gear and reltol = 1e-4
+     - Every run of the comp bench gives a value in CI (7 corners and 20 samples)
+   * - C4
+     - The comparator's input is 0.18 pF while it evaluates (0.06 pF in reset) on its extraction, against the
+       0.1 pF that the second OTA's bench assumed, so that bench read its phase-1 margin too high
+     - medium
+     - The second OTA's bench loads each output with 0.3 pF in phase 1 and 0.2 pF in phase 2. Its least phase
+       margin fell from 70.0 to 67.8 degrees at ss_hot_bcs
+     - ota and ota2 benches at seven corners in CI, and at the four crossings once outside CI (sdm2_ota2
+       report, section 3)
+   * - C5
+     - At a full-scale input the latch's kickback moves the lower input by about 280 mV through the 5 kOhm that
+       stands for the second OTA's output, so the second integrator's output is disturbed while the
+       comparator evaluates
+     - low
+     - None yet. The charge on Cf2 is kept, because its summing node has no path during PHI1, and the OTA
+       restores its output before PHI2. The bench's source model is an estimate until sdm2_core exists
+     - comp_memory row (1 mV decides correctly right after full scale). The loop's response waits for the sndr
+       bench on sdm2_core
+   * - C6
+     - A post script that refused a repeated decision gave no value for the fault comp_reset_removed, so the
+       fault could not show as caught by the memory row
+     - medium
+     - A cycle that follows a wrong decision gives no decision time and the run goes on. A wrong or late
+       decision counts as memory 0 and as a decision time of the whole phase
+     - tests/comp_post.test (cases 5, 6 and 27), and the fault comp_reset_removed in CI
+   * - C7
+     - The decision time is simulated at 1 mV only, and the trip point is searched from reset, so neither sees
+       inputs below 1 mV or a dependence on the previous decision
+     - low
+     - None. The comp_tdec limit keeps half of the time left for inputs below 1 mV, and the memory row applies
+       1 mV right after full scale of the other sign
+     - comp_tdec and comp_memory rows at every corner
+   * - C8
+     - Verilator keeps only the first value of a rise-and-fall delay, and it handles a repeated delayed
+       assignment differently from Icarus, so the d_cosim model of the first clock generator lost the TNO and TE
+       delays or held a phase high
+     - high
+     - The delay cell rtl/sdm2_falldelay.v starts one waiter for each change of its input and uses neither
+       construct
+     - tests/phases.test: the d_cosim edges equal Icarus within 5 ps over 20 periods at five duty cycles, and
+       the analog gaps of benches/phases.sp within 1 ns of TNO
+   * - C9
+     - The verilator_shim.cpp of ngspice 45 frees its Verilator context when the model is set up and writes into
+       it at every step (valgrind shows the invalid writes). Debian's Verilator 5.032 also orders the outputs
+       differently, which swaps the phases at the d_cosim pins
+     - high
+     - make cosim builds from a corrected copy of the shim in build/, checks that the build used it, and stops
+       when the outputs are not in the order that the decks use
+     - tests/phases.test (the build and the measured gaps). The installed ngspice itself is not changed
+   * - C10
+     - checks/symmetry.tcl passed an intermediate drawing of the comparator (worst pair 13 %) whose trip point
+       without mismatch was 0.79 mV, because 0.1 fF on XP or INP moves it by up to 0.76 mV, and the mismatch row
+       alone does not hold a systematic offset
+     - medium
+     - The project row comp_offset_sys holds the trip point without mismatch within 1 mV at every corner
+     - Row comp_offset_sys in CI (-0.003 to -0.095 mV on the extraction)
+   * - C11
+     - The G pin that tiles::device returns covers only the end of the gate bus, where no via fits beside a
+       metal2 drain column, so layout/sdm2_comp.tcl places its gate taps from the generator's inner geometry
+     - low
+     - None yet. A tap point returned by tiles::device would remove the dependence
+     - LVS of sdm2_comp in CI would fail on a moved tap
+   * - C12
+     - layout/sdm2_comp.tcl uses the helpers of layout/sdm2_ota.tcl (routes, vias, labels, the size check), so
+       a change there can break the comparator's build
+     - low
+     - None. Both cells are built, checked and extracted in every CI run
+     - make layout and the drawn checks of all three cells in CI, tests/comp_table.test and tests/ota_table.test

@@ -112,19 +112,20 @@ test symmetry-14 {a pair list line with three nets fails} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------------------
-# the drawn OTAs
+# the drawn cells
 # ---------------------------------------------------------------------------
 
-# The project's extraction of each OTA (make extract) must hold every mirror
-# pair of couplings within 20 %. A missing netlist fails.
-foreach cell {sdm2_ota1 sdm2_ota2} {
+# The project's extraction of each OTA and of the comparator (make extract)
+# must hold every mirror pair of couplings within 20 %. A missing netlist
+# fails.
+foreach {cell pairs} {sdm2_ota1 ota.pairs sdm2_ota2 ota.pairs sdm2_comp comp.pairs} {
     test symmetry-$cell "mirror-image couplings of $cell within 20 %" -body {
         set netlist [file join $root build extract $cell.spice]
         if {![file isfile $netlist]} {
             error "$netlist is missing: run make extract first"
         }
         set status [catch {exec [info nameofexecutable] $check $netlist \
-                               [file join $root checks ota.pairs] 2>@1} output]
+                               [file join $root checks $pairs] 2>@1} output]
         puts "symmetry-$cell: [lsearch -inline -glob [split $output \n] worst:*]"
         set status
     } -result 0

@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# records.tcl -- synthetic comp bench records for comp_post.tcl
+# ---------------------------------------------------------------------------
+
+# Every waveform is piecewise linear and every corner of it is a sample, so
+# the post script's linear interpolation finds the crossings exactly. CK
+# rises from 15 ns after each period start over 2 ns (its 50 % point is
+# 16 ns in), and falls from 493 ns over 2 ns. The input changes at 0.75 of
+# each period. D and DB ramp over 0.2 ns and cross 90 % or 10 % of vdd at the
+# cycle's decision time after CK's 50 % point.
+
+namespace eval records {
+    variable period 976.5625e-9
+    variable vdd    3.3
+}
+
+# Writes comp_search.txt, comp_trip.txt and comp_tran.txt into FOLDER.
+# CYCLES is a list of {input decision delay}, inputs in V about the trip
+# point, delays in s. SEARCH is a list of {vid decision}.
+proc records::write {folder cycles search trip {current 1e-6} {tripfile {}}} {
+    variable period
+    variable vdd
+    file mkdir $folder
+
+    set channel [open [file join $folder comp_search.txt] w]
+    puts $channel "vid decision"
+    foreach step $search {
+        puts $channel [join $step " "]
+    }
+    close $channel
+
+    set channel [open [file join $folder comp_trip.txt] w]
+    if {$tripfile eq {}} {
+        puts $channel "trip = $trip"
+    } else {
+        puts -nonewline $channel $tripfile
+    }
+    close $channel
+
+    # breakpoints of each waveform
+    set ck  [list 0 0]
+    set dif [list 0 [expr {$trip + [lindex $cycles 0 0]}]]
+    set d   [list 0 0]
+    set level 0
+    set count [llength $cycles]
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$k*$period}]
+        lappend ck [expr {$start + 15e-9}] 0 [expr {$start + 17e-9}] $vdd \
+                   [expr {$start + 493e-9}] $vdd [expr {$start + 495e-9}] 0
+        lassign [lindex $cycles $k] input decision delay
+        set target [expr {$decision ? $vdd : 0}]
+        if {$target != $level} {
+            set cross [expr {$start + 16e-9 + $delay}]
+            lappend d [expr {$cross - 0.18e-9}] $level [expr {$cross + 0.02e-9}] $target
+            set level $target
+        }
+        if {$k + 1 < $count} {
+            set change [expr {$start + 0.75*$period}]
+            set next [expr {$trip + [lindex $cycles [expr {$k + 1}] 0]}]
+            lappend dif $change [expr {$trip + $input}] [expr {$change + 2e-9}] $next
+        }
+    }
+    set stop [expr {$count*$period}]
+    lappend ck $stop 0
+
+    set times {}
+    foreach wave [list $ck $dif $d] {
+        foreach {t v} $wave {
+            lappend times $t
+        }
+    }
+    lappend times $stop
+    set times [lsort -real -unique $times]
+
+    set channel [open [file join $folder comp_tran.txt] w]
+    puts $channel "time v(ck) v(d) v(db) v(dif) i(vavdd)"
+    foreach t $times {
+        set vd [at $d $t]
+        puts $channel [format "%.15g %.15g %.15g %.15g %.15g %.15g" $t [at $ck $t] $vd \
+            [expr {$vdd - $vd}] [at $dif $t] [expr {-$current}]]
+    }
+    close $channel
+}
+
+# Value at T of a breakpoint list {t v t v ...}, held after its last point.
+proc records::at {wave t} {
+    set previous {}
+    foreach {tb vb} $wave {
+        if {$tb >= $t} {
+            if {$previous eq {} || $tb == [lindex $previous 0]} {
+                return $vb
+            }
+            lassign $previous ta va
+            return [expr {$va + ($vb - $va)*($t - $ta)/($tb - $ta)}]
+        }
+        set previous [list $tb $vb]
+    }
+    return [lindex $previous 1]
+}
+
+# A search that closes on TRIP from +-50 mV in 14 halvings, as the deck runs it.
+proc records::search {trip} {
+    set low  -0.05
+    set high  0.05
+    set steps {}
+    for {set k 0} {$k < 14} {incr k} {
+        set mid [expr {($low + $high)/2}]
+        set decision [expr {$mid > $trip}]
+        lappend steps [list $mid $decision]
+        if {$decision} {
+            set high $mid
+        } else {
+            set low $mid
+        }
+    }
+    return $steps
+}
+
+# The trip point that records::search closes on: the middle of its last bracket.
+proc records::found {trip} {
+    set low  -Inf
+    set high  Inf
+    foreach step [search $trip] {
+        lassign $step input decision
+        if {$decision} {
+            set high [expr {min($high, $input)}]
+        } else {
+            set low [expr {max($low, $input)}]
+        }
+    }
+    return [expr {($low + $high)/2}]
+}

@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# comp_post.test -- comp bench post script on synthetic records
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set work  [file join $root build tests comp_post]
+set post  [file join $root benches comp_post.tcl]
+source [file join $root tests cases comp records.tcl]
+
+# ---------------------------------------------------------------------------
+# helpers
+# ---------------------------------------------------------------------------
+
+# Runs the post script on FOLDER. Returns a dict of code, figures and message.
+proc run {folder} {
+    set errors [file join $::work stderr.txt]
+    set code 0
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    if {[catch {exec [info nameofexecutable] $::post 2> $errors} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "post script did not run: $output"
+        }
+        set code [lindex $status 2]
+    }
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set channel [open $errors]
+    set message [string trim [read $channel]]
+    close $channel
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [dict create code $code figures $figures message $message]
+}
+
+# The deck's sequence: -FS, +1 mV, -1 mV, +FS, -1 mV, +1 mV, -FS, with the
+# decision time of each small cycle given in ns.
+proc sequence {{t1 2} {t2 3} {t4 4} {t5 5}} {
+    return [list \
+        {-2 0 0} \
+        [list 1e-3 1 [expr {$t1*1e-9}]] \
+        [list -1e-3 0 [expr {$t2*1e-9}]] \
+        {2 1 1e-9} \
+        [list -1e-3 0 [expr {$t4*1e-9}]] \
+        [list 1e-3 1 [expr {$t5*1e-9}]] \
+        {-2 0 1e-9}]
+}
+
+proc case {name cycles {trip 0.25e-3} args} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    set found [records::found $trip]
+    records::write $folder $cycles [records::search $trip] $found {*}$args
+    return $folder
+}
+
+proc figure {result name} {
+    return [dict get [dict get $result figures] $name]
+}
+
+file mkdir $work
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+test comp_post-1 {the base record gives its decision times, memory, offset and current} -body {
+    set result [run [case base [sequence]]]
+    list [dict get $result code] [figure $result comp_tdec_pos_ns] [figure $result comp_tdec_neg_ns] \
+        [figure $result comp_tdec_ns] [figure $result comp_memory] [figure $result comp_iavdd_ua] \
+        [figure $result comp_offset_mv]
+} -result {0 5.000 4.000 5.000 1 1.0000 0.2472}
+
+test comp_post-2 {a decision just past 200 ns reads 200.5 ns} -body {
+    figure [run [case slow [sequence 2 3 200.5 5]]] comp_tdec_ns
+} -result 200.500
+
+test comp_post-3 {the slower sign is picked when it is the negative one} -body {
+    set result [run [case negative [sequence 7 30 4 5]]]
+    list [figure $result comp_tdec_ns] [figure $result comp_tdec_pos_ns] [figure $result comp_tdec_neg_ns]
+} -result {30.000 7.000 30.000}
+
+test comp_post-4 {the slower sign is picked when it is the positive one} -body {
+    set result [run [case positive [sequence 30 7 4 5]]]
+    list [figure $result comp_tdec_ns] [figure $result comp_tdec_pos_ns] [figure $result comp_tdec_neg_ns]
+} -result {30.000 30.000 7.000}
+
+test comp_post-5 {a wrong positive decision after full scale reads memory 0 and the whole phase} -body {
+    set cycles [sequence]
+    lset cycles 1 {1e-3 0 0}
+    lset cycles 2 {-1e-3 0 0}
+    set result [run [case wrong_positive $cycles]]
+    list [dict get $result code] [figure $result comp_memory] [figure $result comp_tdec_pos_ns]
+} -result {0 0 478.000}
+
+test comp_post-6 {a wrong negative decision after full scale reads memory 0} -body {
+    set cycles [sequence]
+    lset cycles 4 {-1e-3 1 0}
+    lset cycles 5 {1e-3 1 0}
+    set result [run [case wrong_negative $cycles]]
+    list [dict get $result code] [figure $result comp_memory] [figure $result comp_tdec_neg_ns]
+} -result {0 0 478.000}
+
+# The search closes on 20.0104 mV for a trip point of 20.01 mV: the middle of
+# its last bracket, which a plain bisection from +-50 mV gives by hand.
+test comp_post-7 {an offset just past 20 mV reads as the middle of the last bracket} -body {
+    figure [run [case offset [sequence] 20.01e-3]] comp_offset_mv
+} -result 20.0104
+
+test comp_post-8 {a negative offset keeps its sign} -body {
+    figure [run [case offset_negative [sequence] -20.01e-3]] comp_offset_mv
+} -result -20.0104
+
+test comp_post-9 {a current just past 10 uA reads 10.01 uA} -body {
+    figure [run [case current [sequence] 0.25e-3 10.01e-6]] comp_iavdd_ua
+} -result 10.0100
+
+# ---------------------------------------------------------------------------
+# records that must fail
+# ---------------------------------------------------------------------------
+
+proc fails {folder pattern} {
+    set result [run $folder]
+    list [dict get $result code] [string match $pattern [dict get $result message]]
+}
+
+test comp_post-10 {a missing search fails} -body {
+    set folder [case no_search [sequence]]
+    file delete [file join $folder comp_search.txt]
+    fails $folder {*comp_search.txt is missing*}
+} -result {1 1}
+
+test comp_post-11 {a missing transient fails} -body {
+    set folder [case no_tran [sequence]]
+    file delete [file join $folder comp_tran.txt]
+    fails $folder {*comp_tran.txt is missing*}
+} -result {1 1}
+
+test comp_post-12 {a missing trip file fails} -body {
+    set folder [case no_trip [sequence]]
+    file delete [file join $folder comp_trip.txt]
+    fails $folder {*comp_trip.txt is missing*}
+} -result {1 1}
+
+test comp_post-13 {a garbled transient line fails} -body {
+    set folder [case garbled [sequence]]
+    set channel [open [file join $folder comp_tran.txt] a]
+    puts $channel "1e-5 3.3 three 0 0 0"
+    close $channel
+    fails $folder {*'three' is not a finite number*}
+} -result {1 1}
+
+test comp_post-14 {a non-finite sample fails} -body {
+    set folder [case nan [sequence]]
+    set channel [open [file join $folder comp_tran.txt] a]
+    puts $channel "1e-5 3.3 nan 0 0 0"
+    close $channel
+    fails $folder {*'nan' is not a finite number*}
+} -result {1 1}
+
+test comp_post-15 {a transient under another header fails} -body {
+    set folder [case header [sequence]]
+    set channel [open [file join $folder comp_tran.txt]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder comp_tran.txt] w]
+    puts -nonewline $channel [string map {v(db) v(dbx)} $text]
+    close $channel
+    fails $folder {*the header should read*}
+} -result {1 1}
+
+test comp_post-16 {a search that is not monotonic fails} -body {
+    set folder [case not_monotonic [sequence]]
+    set channel [open [file join $folder comp_search.txt] a]
+    puts $channel "0.04 0"
+    close $channel
+    fails $folder {*decided 0 above one of*}
+} -result {1 1}
+
+test comp_post-17 {a search that has not closed fails} -body {
+    set folder [file join $work open_search]
+    file delete -force $folder
+    records::write $folder [sequence] [lrange [records::search 0.25e-3] 0 9] 0.25e-3
+    fails $folder {*is wider than*}
+} -result {1 1}
+
+test comp_post-18 {a search that saw one decision only fails} -body {
+    set folder [file join $work one_sided]
+    file delete -force $folder
+    set steps [lmap step [records::search 0.25e-3] {list [lindex $step 0] 1}]
+    records::write $folder [sequence] $steps 0.25e-3
+    fails $folder {*never saw both decisions*}
+} -result {1 1}
+
+test comp_post-19 {a sequence run about another trip point fails} -body {
+    set folder [case trip_moved [sequence] 0.25e-3 1e-6 "trip = 0.001\n"]
+    fails $folder {*the search found*}
+} -result {1 1}
+
+test comp_post-20 {a garbled trip file fails} -body {
+    set folder [case trip_garbled [sequence] 0.25e-3 1e-6 "trip = none\n"]
+    fails $folder {*one line 'trip = NUMBER' expected*}
+} -result {1 1}
+
+test comp_post-21 {current that flows into the supply fails} -body {
+    fails [case current_sign [sequence] 0.25e-3 -1e-6] {*does not flow from the supply*}
+} -result {1 1}
+
+test comp_post-22 {a sequence without full scale before a small positive input fails} -body {
+    set cycles {{2 1 1e-9} {-1e-3 0 2e-9} {1e-3 1 2e-9} {-1e-3 0 2e-9} {1e-3 1 2e-9} {-2 0 1e-9}}
+    fails [case no_full_scale $cycles] {*no small positive input right after a full-scale one*}
+} -result {1 1}
+
+test comp_post-23 {an input that is neither small nor full scale fails} -body {
+    set cycles [sequence]
+    lset cycles 3 {0.1 1 1e-9}
+    fails [case middle_input $cycles] {*neither small nor full scale*}
+} -result {1 1}
+
+test comp_post-24 {a small first cycle whose outputs never move fails} -body {
+    set cycles [sequence]
+    lset cycles 0 {-1e-3 0 2e-9}
+    fails [case unsettled $cycles] {*do not settle*}
+} -result {1 1}
+
+test comp_post-27 {a decision later than the phase reads as a wrong one} -body {
+    set result [run [case late [sequence 2 3 490 5]]]
+    list [dict get $result code] [figure $result comp_memory] [figure $result comp_tdec_neg_ns]
+} -result {0 0 478.000}
+
+test comp_post-25 {a repeated decision of a correct comparator fails as a garbled sequence} -body {
+    set cycles [sequence]
+    lset cycles 2 {1e-3 1 3e-9}
+    fails [case repeated $cycles] {*repeats the decision before it*}
+} -result {1 1}
+
+test comp_post-26 {a run folder that is not set fails} -body {
+    set code [catch {exec env -u SIGNOFF_DIR [info nameofexecutable] $post 2>@1} message]
+    list $code [string match {*SIGNOFF_DIR is not set*} $message]
+} -result {1 1}
+
+cleanupTests

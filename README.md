@@ -29,6 +29,8 @@ The flow needs the following tools on PATH, with the IHP SG13G2 kit under $PDK_R
 | netgen    | LVS, called by signoff                                              |
 | klayout   | The kit's DRC deck, called by signoff                               |
 | tclsh     | Tests, bench post scripts and the project's own checks, with tcllib |
+| iverilog  | Icarus Verilog, runs the testbench of the logic in rtl/             |
+| verilator | Builds the logic in rtl/ for ngspice's d_cosim (`make cosim`), with g++ |
 | python    | $PYTHON_EXE with the klayout module, which adds rppd's EXTBlock to each written GDS |
 
 ## 3. Repository
@@ -42,6 +44,8 @@ The following table gives the folders of the repository.
 | layout/     | Magic Tcl scripts that place primitives and route each cell          |
 | extract/    | The project's own extraction, parallel fingers merged into m         |
 | checks/     | The project's own layout checks (mirror-image couplings)             |
+| rtl/        | Verilog of the clock generator and output register, and its testbench |
+| model/      | Cycle-by-cycle loop studies in Tcl                                   |
 | benches/    | ngspice decks, their generator and their Tcl post scripts            |
 | signoff/    | sdm.toml, the locked limits copies and the open items (pending)      |
 | tests/      | tclsh tests, own cases, planted faults (tests/faults)                |

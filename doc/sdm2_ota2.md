@@ -9,10 +9,11 @@ biased by 5 uA drawn out of IBIAS through an rppd string. The schematic is cells
 is layout/sdm2_ota2.tcl.
 
 The second integrator's load is lighter than the first's. Cs2 = 0.5 pF and Cf2 = 1 pF, with 0.1 pF at each summing
-node, and each output drives 0.1 pF of wiring and 0.1 pF of comparator input in both phases. In phase 1 Cs2 samples
-the first integrator's output and is off this OTA's summing node, and in phase 2 it is on it. The comparator is not
-designed yet, so its input capacitance is an estimate that its extraction will replace. The OTA therefore runs at
-about half the current of sdm2_ota1. The mirror keeps the bias branch at 5 uA and halves every other branch, the
+node, and each output drives 0.1 pF of wiring and the comparator's input. In phase 1 Cs2 samples the first
+integrator's output and is off this OTA's summing node, and in phase 2 it is on it. The comparator evaluates in
+phase 1 and is reset in phase 2, and its extracted input capacitance is 0.18 pF and 0.06 pF in those states (sdm2_comp
+report, section 3). The bench therefore loads each output with 0.3 pF in phase 1 and 0.2 pF in phase 2. With this
+lighter load the OTA runs at about half the current of sdm2_ota1. The mirror keeps the bias branch at 5 uA and halves every other branch, the
 input pair and the second stage have half the units, and the Miller capacitors are 25 × 25 um with 1/40 nulling
 resistors. The unit sizes and current densities are those of sdm2_ota1, so the saturation margins are the same.
 
@@ -53,11 +54,11 @@ of commit a7366d4.
 | gain at VCM - 0.3 V (dB)                        | 84.62       | 84.16       | 84.68       | 84.48       | 84.37       | 84.14       | 84.68       |
 | gain at VCM + 0.3 V (dB)                        | 84.77       | 84.44       | 84.78       | 84.65       | 84.53       | 84.42       | 84.78       |
 | unity-gain frequency, gain rig (MHz)            | 14.5        | 10.2        | 19.3        | 18.0        | 11.1        | 11.9        | 18.1        |
-| phase margin at VCM, least of both phases (deg) | 79.9        | 78.6        | 78.6        | 83.0        | 75.4        | 70.0        | 89.7        |
-| phase margin in phase 1 (deg)                   | 84.4        | 81.6        | 83.6        | 89.1        | 77.8        | 71.0        | 97.7        |
+| phase margin at VCM, least of both phases (deg) | 79.9        | 78.6        | 78.6        | 83.0        | 74.8        | 67.8        | 89.7        |
+| phase margin in phase 1 (deg)                   | 81.0        | 78.7        | 79.8        | 85.4        | 74.8        | 67.8        | 94.1        |
 | phase margin in phase 2 (deg)                   | 79.9        | 78.6        | 78.6        | 83.0        | 75.4        | 70.0        | 89.7        |
 | crossover in phase 2 (MHz)                      | 9.0         | 6.4         | 12.0        | 10.9        | 7.0         | 7.6         | 10.4        |
-| phase margin at VCM -+ 0.3 V, least (deg)       | 79.9        | 78.5        | 78.6        | 83.0        | 75.4        | 70.0        | 89.7        |
+| phase margin at VCM -+ 0.3 V, least (deg)       | 79.9        | 78.5        | 78.6        | 83.0        | 74.7        | 67.8        | 89.7        |
 | CMFB margin, least of both phases (deg)         | 70.3        | 71.4        | 67.1        | 71.0        | 68.5        | 64.6        | 75.5        |
 | output common-mode error (mV)                   | 0.15        | 0.31        | 0.04        | 0.09        | 0.27        | 0.32        | 0.04        |
 | least vds - vdsat, bottom devices (mV)          | 143         | 118         | 158         | 168         | 106         | 83          | 193         |
@@ -70,7 +71,8 @@ of commit a7366d4.
 
 The rows ota2_gain (at least 60 dB) and ota2_pm (at least 60 degrees), and the project rows ota2_pm_cm_edges,
 ota2_cmfb_pm, ota2_cm, ota2_sat and ota2_tail_sat, are met at every corner. Phase 2, with Cs2 on the summing node,
-gives the smaller margin at every corner.
+gives the smaller margin at five corners. At fs_hot and ss_hot_bcs phase 1 gives it, because the comparator's input
+is largest while it evaluates.
 
 The other crossings of the specification's ranges were run once outside CI, as for the first OTA (commit a7366d4).
 The following table gives their figures, and every row is met there too.
@@ -81,11 +83,11 @@ The following table gives their figures, and every row is met there too.
 | gain at VCM - 0.3 V (dB)                        | 84.48       | 84.48       | 83.81       | 83.80       |
 | gain at VCM + 0.3 V (dB)                        | 84.64       | 84.63       | 84.08       | 84.07       |
 | unity-gain frequency, gain rig (MHz)            | 17.0        | 18.3        | 10.6        | 12.2        |
-| phase margin at VCM, least of both phases (deg) | 88.0        | 77.1        | 79.6        | 71.0        |
-| phase margin in phase 1 (deg)                   | 95.4        | 81.6        | 83.1        | 72.3        |
+| phase margin at VCM, least of both phases (deg) | 88.0        | 77.1        | 79.6        | 69.1        |
+| phase margin in phase 1 (deg)                   | 91.8        | 77.9        | 80.1        | 69.1        |
 | phase margin in phase 2 (deg)                   | 88.0        | 77.1        | 79.6        | 71.0        |
 | crossover in phase 2 (MHz)                      | 9.9         | 11.5        | 6.6         | 7.8         |
-| phase margin at VCM -+ 0.3 V, least (deg)       | 88.0        | 77.1        | 79.6        | 71.0        |
+| phase margin at VCM -+ 0.3 V, least (deg)       | 88.0        | 77.1        | 79.6        | 69.1        |
 | CMFB margin, least of both phases (deg)         | 75.1        | 67.0        | 71.4        | 64.5        |
 | output common-mode error (mV)                   | 0.10        | 0.10        | 0.29        | 0.30        |
 | least vds - vdsat, bottom devices (mV)          | 166         | 132         | 141         | 106         |
