@@ -102,7 +102,7 @@ alterparam vid = 0
 alterparam trip = $&found
 alterparam seq = 1
 reset
-tran 0.1n 6.9u 0 1n
+tran 0.1n 6.9u 0 5n
 wrdata $outdir/comp_tran.txt v(ck) v(d) v(db) v(dif) i(vavdd)
 .endc
 .end

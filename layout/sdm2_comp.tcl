@@ -40,36 +40,11 @@ namespace eval comp {
 # One line a group: group w l m {devices}, in um as the schematic writes them.
 proc comp::read_table {table} {
     variable groups
-    set sizes {}
-    foreach line [split [string trim $table] \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {[catch {llength $line} count] || $count != 5} {
-            ota::fail "table line '$line' is not: group w l m {devices}"
-        }
-        lassign $line group w l m devices
-        if {$group ni $groups} {
-            ota::fail "table names an unknown group $group"
-        }
-        if {[dict exists $sizes $group]} {
-            ota::fail "table names group $group twice"
-        }
-        foreach key {w l} value [list $w $l] {
-            if {![string is double -strict $value]} {
-                ota::fail "table $group $key '$value' is not a number"
-            }
-        }
-        if {![string is integer -strict $m] || $m < 1} {
-            ota::fail "table $group m $m is not a positive whole number"
-        }
-        dict set sizes $group [dict create w $w l $l m $m devices $devices]
-    }
+    set columns {}
     foreach group $groups {
-        if {![dict exists $sizes $group]} {
-            ota::fail "table has no line for group $group"
-        }
+        dict set columns $group {w l m}
     }
-    return $sizes
+    return [ota::read_table $table $columns]
 }
 
 proc comp::size {group key} {

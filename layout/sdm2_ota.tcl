@@ -164,9 +164,12 @@ proc ota::net_label {name layer x y} {
 # ---------------------------------------------------------------------------
 
 # One line a device group: group w l m {devices}, in um as the schematic
-# writes them, with - where the column does not apply.
-proc ota::read_table {table} {
-    variable groups
+# writes them, with - where the column does not apply. GROUPS maps each group
+# to the columns it uses, the OTA's own by default.
+proc ota::read_table {table {groups {}}} {
+    if {$groups eq {}} {
+        set groups $::ota::groups
+    }
     set sizes {}
     foreach line [split [string trim $table] \n] {
         set line [string trim $line]
