@@ -70,9 +70,8 @@ of the first full-scale cycle. Both ran with these options.
 
 ## 3. Figures on the extracted cell
 
-The following table gives the figures of `signoff sim signoff/sdm.toml comp` on the project's extraction at the seven
-corners, run on the working tree of this cell before it was committed. The CI run of the same configuration is
-given in section 6.
+The following table gives the figures of the comp bench on the project's extraction at the seven corners, from the
+CI run of commit b3df736 on a clean clone (section 6).
 
 | Figure                                   | tt     | ss_hot | ff_cold | sf_cold | fs_hot | ss_hot_bcs | ff_cold_wcs |
 |------------------------------------------|--------|--------|---------|---------|--------|------------|-------------|
@@ -146,3 +145,12 @@ The fault comp_reset_removed (tests/faults/comp_reset_removed.patch) removes the
 OP from the schematic and the layout. The latch then starts each decision from the state of the last one, and a 1 mV
 input of the other sign repeats the last decision. On the patched copy's extraction at tt the comp bench reads comp_memory = 0 and a decision
 time of 479 ns, and the fault targets the comp_memory row.
+
+## 6. CI
+
+.ci/run on a clean clone of commit b3df736, with HOME empty and the run held to cores 0 and 1 by taskset, exited 0
+with 453 tests passed, 0 failed, and SIGNOFF OPEN in 5 min 1 s. Of the signoff groups, drc took 27 s, lvs and pex
+11 s each, spec 128 s and faults 112 s. The comp bench adds 27 runs to spec (seven corners and 20 mismatch samples),
+each about 5 s of one core on the extraction, and the fault comp_reset_removed adds seven more. The clean-clone run
+of commit 4b56b06, before the bench's sequence step was raised from 1 ns to 5 ns, took 5 min 20 s (spec 151 s,
+faults 118 s). The last run of the OTAs alone, commit f4ff74a, took 2 min 33 s.

@@ -46,7 +46,8 @@ The layout is drawn by the same script as sdm2_ota1 (sdm2_ota1 report, section 2
 The ota bench prints gain2_db and pm2_deg, and the ota2 bench the second OTA's project rows, measured as for the
 first OTA (sdm2_ota1 report, section 3). The step drives Cs2 with a 1 V differential step. The following table gives
 the figures of `signoff run signoff/sdm.toml` on the project's extraction at the seven corners, from a clean clone
-of commit a7366d4.
+of commit a7366d4. The phase margins at VCM and at VCM -+ 0.3 V were measured again with the comparator's extracted
+input capacitance as load (section 1), by the CI run of commit b3df736, and the other rows did not change.
 
 | Figure                                          | tt          | ss_hot      | ff_cold     | sf_cold     | fs_hot      | ss_hot_bcs  | ff_cold_wcs |
 |-------------------------------------------------|-------------|-------------|-------------|-------------|-------------|-------------|-------------|
@@ -74,8 +75,10 @@ ota2_cmfb_pm, ota2_cm, ota2_sat and ota2_tail_sat, are met at every corner. Phas
 gives the smaller margin at five corners. At fs_hot and ss_hot_bcs phase 1 gives it, because the comparator's input
 is largest while it evaluates.
 
-The other crossings of the specification's ranges were run once outside CI, as for the first OTA (commit a7366d4).
-The following table gives their figures, and every row is met there too.
+The other crossings of the specification's ranges were run once outside CI, as for the first OTA (commit a7366d4),
+and the phase margins again with the comparator's load (`signoff sim` of the ota and ota2 benches on a scratch
+configuration, on the working tree that became commit 4b56b06). The following table gives their figures, and every row is met
+there too.
 
 | Figure                                          | ss_cold_wcs | ss_cold_bcs | ff_hot_wcs  | ff_hot_bcs  |
 |-------------------------------------------------|-------------|-------------|-------------|-------------|
@@ -100,6 +103,6 @@ The following table gives their figures, and every row is met there too.
 
 ## 4. Faults
 
-The fault ota2_miller_half draws the Miller capacitors 25 × 12.5 um. It targets ota2_pm_cm_edges and was caught in
-the same signoff run at ss_hot_bcs (53.6 degrees), fs_hot (59.4) and ff_cold (59.7). The margin stays at 62.6 to 71.4
-degrees at the other four corners.
+The fault ota2_miller_half draws the Miller capacitors 25 × 12.5 um. It targets ota2_pm_cm_edges. With the
+comparator's load, the CI run of commit 4b56b06 caught it at ss_hot_bcs (50.2 degrees), fs_hot (57.1) and ff_cold
+(58.7). The margin stays at 61.4 to 71.4 degrees at the other four corners.
