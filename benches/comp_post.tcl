@@ -29,11 +29,12 @@ proc fail {message} {
     exit 1
 }
 
+# A decimal number as ngspice writes it; Tcl would also take 0x10 or 1_000.
 proc finite {word} {
-    if {![string is double -strict $word]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
         return 0
     }
-    return [expr {$word == $word && abs($word) < 1e300}]
+    return [expr {abs($word) < 1e300}]
 }
 
 proc lines {name} {

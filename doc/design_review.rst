@@ -8,7 +8,8 @@ Review table
 The following table holds every failing case that a review of the design has found: the findings of the review of
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
 the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
-the comparator and the logic models were built (C1 to C12). Severity is high where
+the comparator and the logic models were built (C1 to C12), and those found when the loop was first closed on
+its schematic (L1 to L4). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
 not built yet names the part that it waits for, and its rows stand in signoff/pending.
@@ -292,3 +293,32 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - low
      - None. Both cells are built, checked and extracted in every CI run
      - make layout and the drawn checks of all three cells in CI, tests/comp_table.test and tests/ota_table.test
+   * - L1
+     - In the loop the d_cosim model of the logic is stepped at trial time points that ngspice later rejects
+       ("XSPICE time is behind vtime"), and the transient stopped with "Timestep too small" at 0.43 us at
+       ff_cold
+     - high
+     - The logic is also written as XSPICE digital gates (benches/sdm2_logic_xspice.spice), which the event
+       simulator steps back itself, and the loop benches use that version
+     - tests/xspice_logic.test (every edge within 5 ps of Icarus, faults with TNO or TE halved), and the loop at
+       ff_cold over 50 periods (sdm2 design note, section 4.2)
+   * - L2
+     - With the adc_bridge's default delay of 1 ns on CLK, RSTN and D, the loop with the XSPICE logic stopped with
+       "Timestep too small" at the first phase edge after reset at ff_cold
+     - medium
+     - The bridge delay is 100 ps in benches/core_loop.sp. The cause of the sensitivity was not found
+     - The 50- and 100-period runs at tt, ss_hot and ff_cold (sdm2 design note, section 4.2). tests/core_loop.test
+       runs tt only
+   * - L3
+     - The loop's transient costs 0.68 to 0.87 core-s a cycle at a largest step of 10 ns (220 steps a cycle), four
+       to five times the architecture's probe, so one 8192-cycle record takes about 107 core-minutes at tt, more
+       than a signoff run may take. With a largest step of 50 or 100 ns it stopped with "Timestep too small"
+     - high
+     - None yet. The sndr, fft_gap and sndr_stretch rows stay in signoff/pending with their schematic items
+     - The cost table in the sdm2 design note, section 4.2
+   * - L4
+     - tests/core_loop.test checks the loop only at tt with a DC input, over 50 periods, against a bound of 0.16
+       of full scale, so it catches a dead or inverted loop but not a loss of a few dB
+     - low
+     - None. The sndr bench is the check of the loop's performance once its cost allows
+     - tests/core_loop.test

@@ -166,6 +166,14 @@ test comp_post-14 {a non-finite sample fails} -body {
     fails $folder {*'nan' is not a finite number*}
 } -result {1 1}
 
+test comp_post-28 {a hexadecimal sample fails} -body {
+    set folder [case hex [sequence]]
+    set channel [open [file join $folder comp_tran.txt] a]
+    puts $channel "1e-5 3.3 0x10 0 0 0"
+    close $channel
+    fails $folder {*'0x10' is not a finite number*}
+} -result {1 1}
+
 test comp_post-15 {a transient under another header fails} -body {
     set folder [case header [sequence]]
     set channel [open [file join $folder comp_tran.txt]]

@@ -7,7 +7,8 @@ sdm2 is a fully differential, second-order, single-bit switched-capacitor delta-
 sampling. The first integrator has Cs1 = 1 pF and Cf1 = 4 pF on each side. The second integrator has Cs2 = 0.5 pF
 and Cf2 = 1 pF on each side, and samples the first integrator's output in phase 1. The common-mode voltage VCM is
 made inside sdm2 from AVDD by an rppd divider decoupled by cap_cmim. Of the sub-cells, the two OTAs sdm2_ota1 and
-sdm2_ota2 and the comparator sdm2_comp are drawn so far (section 4).
+sdm2_ota2 and the comparator sdm2_comp are drawn so far (section 5), and the core sdm2_core exists as a schematic
+(section 4.1).
 
 ## 2. Ports
 
@@ -25,7 +26,7 @@ The following table lists the ports of sdm2 with the ranges that the design is c
 
 The input and reference common modes matter because the first integrator's summing nodes settle at
 VCM + Vref,cm − Vin,cm. The ranges above keep them within VCM ± 0.3 V, and the OTA benches measure each OTA's gain,
-phase margin and saturation margins at both ends of that range (section 4).
+phase margin and saturation margins at both ends of that range (section 5).
 
 An hv NMOS diode of W/L = 2/4 um carrying 5 uA sat at 1.01 V (ff_cold) to 1.11 V (ss_hot) in a five-corner plain
 ngspice probe with the kit's corner models, run while this note was written. The bias block that holds this diode is
@@ -99,6 +100,18 @@ NMOS switches on the early phases, a 1 pF cap_cmim) through 2 ns bridges and mea
 10.0 ns both ways and an early-phase advance of 5.0 ns at tt and 3.3 V (tests/phases.test). The test fails for a
 gap more than 1 ns from the Verilog's TNO.
 
+The modulator benches do not use d_cosim. In the loop, where ngspice rejects many trial time steps, the Verilator
+model is stepped at trial points that ngspice later rejects and cannot be stepped back ("XSPICE time is behind
+vtime" in the log), and the transient stopped with "Timestep too small" at 0.43 us at ff_cold. The same logic is
+therefore also written as XSPICE digital gates (benches/sdm2_logic_xspice.spice), which ngspice's event simulator
+steps back itself. Each phase and its complement come from one gate on the same inputs, each hold is an OR gate
+whose falling edge is delayed by TNO, and each late phase an AND gate whose falling edge is delayed by TE. XSPICE
+delays are transport delays, and a new output event drops every later one still queued, so a low pulse shorter than
+the delay is swallowed, as in rtl/sdm2_falldelay.v. Every other gate delay is 1 ps, so the edges come 1 to 2 ps
+after the Verilog's. tests/xspice_logic.test holds every output edge to Icarus running the Verilog within 5 ps over
+20 periods at five duty cycles with resets, and with short CLK and RSTN pulses, and fails on copies with TNO or TE
+halved. In the loop at ff_cold the XSPICE logic ran 50 periods where d_cosim had stopped.
+
 ### 3.2 Comparator rows
 
 The comparator's rows in signoff/sdm.toml are derived from this timing and from the loop, as follows.
@@ -111,12 +124,11 @@ The comparator's rows in signoff/sdm.toml are derived from this timing and from 
   15 ns after CLK rises and no later than 215 ns after it, so the output register sees at least 15 ns of hold time
   and more than 600 ns of set-up time at the fastest clock.
 - Offset (comp_offset, mean plus or minus three sigma of 20 mismatch samples within ±20 mV). An offset at the
-  quantiser is suppressed in the band by the loop, and it moves the second integrator's output by the same amount.
-  The ideal loop (model/quantiser_offset.tcl, gains 0.25 and 0.5, feedback coefficient 0.5, one 8192-cycle record at
-  -6 dBFS) gives the SNDR and the second integrator's largest output below, in units of full scale. Up to 0.02 of
-  full scale the SNDR stays within 0.6 dB of the offset-free record, which is less than the 1 to 2 dB that one
-  record varies with its bit pattern. From 0.05 on it is 2.6 to 3.7 dB lower. The limit is therefore 0.02 of full
-  scale, or 20 mV with VREFP - VREFN = 1 V.
+  quantiser is suppressed in the band by the loop, and it moves the second integrator's output by about the same
+  amount. The ideal loop (model/loop.tcl offset, section 4) gives the figures in the table below, in units of full
+  scale. Up to 0.2 of full scale the SNDR stays within the spread of the three seeded records (81.9 to 87.5 dB), and
+  the second integrator's largest output rises from 0.53 to 0.73. The row takes a tenth of that tolerance, 0.02 of
+  full scale or 20 mV with VREFP - VREFN = 1 V, so the second OTA's swing is not touched.
 - Memory (comp_memory, 1). An input 1 mV past the trip point must decide correctly right after a full-scale input of
   the other sign. Full scale at the comparator is taken as 2 V differential, which is more than the second
   integrator's largest output of about 0.9 of a 1 V full scale in the table below.
@@ -124,18 +136,93 @@ The comparator's rows in signoff/sdm.toml are derived from this timing and from 
   together. The logic drives six phase lines, each estimated at 0.4 pF of switch gates and wiring, which at 3.6 V and
   1.024 MHz take 8.8 uA, plus its own gates. The comparator is given 10 uA of the 25 uA and the logic the other 15 uA.
 
-The following table gives the ideal loop's tolerance to a quantiser offset (model/quantiser_offset.tcl).
+The following table gives the ideal loop's tolerance to a quantiser offset (`tclsh model/loop.tcl offset`).
 
-| Offset (of full scale) | SNDR at -6 dBFS (dB) | Largest second-integrator output, -6 dBFS | Same, -2 dBFS |
-|------------------------|----------------------|-------------------------------------------|---------------|
-| 0                      | 86.7                 | 0.525                                     | 0.702         |
-| 0.01                   | 86.5                 | 0.490                                     | 0.701         |
-| 0.02                   | 86.1                 | 0.546                                     | 0.813         |
-| 0.05                   | 84.1                 | 0.496                                     | 0.757         |
-| 0.10                   | 83.6                 | 0.586                                     | 0.812         |
-| 0.20                   | 83.0                 | 0.724                                     | 0.897         |
+| Offset (of full scale) | SNDR at -6 dBFS, seeds 1 to 3 (dB) | Largest second-integrator output, -6 dBFS | Same, -2 dBFS |
+|------------------------|------------------------------------|-------------------------------------------|---------------|
+| 0                      | 84.4, 85.0, 85.1                   | 0.528                                     | 0.753         |
+| 0.01                   | 84.4, 85.6, 83.3                   | 0.512                                     | 0.705         |
+| 0.02                   | 86.8, 85.3, 84.8                   | 0.544                                     | 0.734         |
+| 0.05                   | 87.4, 87.1, 83.3                   | 0.542                                     | 0.860         |
+| 0.10                   | 83.7, 81.9, 81.9                   | 0.625                                     | 0.815         |
+| 0.20                   | 85.1, 87.5, 84.9                   | 0.727                                     | 0.911         |
 
-## 4. Sub-cells drawn
+## 4. Loop
+
+The loop is x1 += 0.25 (u - v) and x2 += 0.5 x1 - c2 v, with delaying integrators (the second takes x1 from before
+the first one's update) and v = +1 when D = 1, where u, x1 and x2 are differential and in units of full scale. With
+a linear quantiser gain k the noise transfer is (1 - z^-1)^2 / (1 + (k c2 - 2) z^-1 + (1 + k/8 - k c2) z^-2), which
+is (1 - z^-1)^2 only for k = 8 and c2 = 0.25. A one-bit quantiser has no fixed gain, so the two candidates were
+simulated with the ideal loop of model/loop.tcl (`tclsh model/loop.tcl coefficient`), which adds seeded uniform
+noise of ±1e-4 to the input and uses the shared SNDR code of model/sndr.tcl:
+
+- c2 = 0.25 gives the textbook noise transfer (1 - z^-1)^2. It needs a reference capacitor Cr2 of a quarter of Cf2,
+  one 0.25 pF unit, beside Cs2.
+- c2 = 0.5 equals the second integrator's input gain, which Cs2 alone would give by taking the reference itself.
+
+The following table gives the figures.
+
+| c2   | Input (of full scale) | SNDR (dB)               | Largest x1 | Largest x2 |
+|------|-----------------------|-------------------------|------------|------------|
+| 0.25 | 0.5, seeds 1 to 3     | 84.4, 85.0, 85.1        | 0.685      | 0.528      |
+| 0.25 | 0.7                   | 80.3                    | 0.765      | 0.682      |
+| 0.25 | 0.8                   | 77.6                    | 0.748      | 0.718      |
+| 0.25 | 0.9                   | 70.7                    | 0.761      | 1.069      |
+| 0.25 | 0.95                  | 63.9                    | 0.776      | 1.972      |
+| 0.5  | 0.5, seeds 1 to 3     | 81.1, 81.2, 78.5        | 0.808      | 0.713      |
+| 0.5  | 0.7                   | 81.0                    | 0.986      | 0.775      |
+| 0.5  | 0.8                   | 77.4                    | 1.060      | 0.827      |
+| 0.5  | 0.9                   | 69.6                    | 1.157      | 1.111      |
+| 0.5  | 0.95                  | 63.7                    | 1.228      | 1.911      |
+
+c2 = 0.25 is chosen. It gives 3 to 6 dB more at -6 dBFS and smaller integrator outputs. The loop is stable up to an
+input of about 0.8 of full scale, where x2 stays under 0.72. At 0.9 and above x2 grows and the SNDR falls, and
+inputs there are outside the design's range.
+
+### 4.1 Core schematic
+
+cells/sdm2_core.spice holds the loop as a schematic. It is not drawn yet. Both integrators use bottom-plate
+sampling, and every capacitor is a number of 0.25 pF cap_cmim units of 12.85 × 12.85 um: Cs1 is 4 units and Cf1 16
+on each side, Cs2 2 units, Cr2 1 unit and Cf2 4 units. In PHI1 the bottom plate of Cs1 takes the input through a
+transmission gate while PHI1E holds its top plate at VCM. In PHI2 the bottom plate takes VREFP or VREFN through
+transmission gates and PHI2E connects the top plate to the summing node. Cs2 samples the first integrator's output
+through an NMOS switch and goes to VCM in PHI2, and Cr2 sits at VCM in PHI1 and takes the selected reference in PHI2.
+The top-plate switches are single NMOS devices of 4/0.45, whose on-resistance at a 1.8 V source with 3.0 V of gate
+drive is 4.8 kOhm at ss and 125 C (a .op of the kit device, 4.8 ns with Cs1). RA and RB, the reference phases, are
+PHI2 gated by D and DB in two NAND gates and inverters. The first integrator gains +0.25 (VIN - VREF) on OUTP -
+OUTN, and the second +0.5 x1 - 0.25 VREF, with D = 1 selecting VREFP on the P side.
+
+The bias block mirrors the current that sinks into IBIAS (an NMOS diode of 2/4 decoupled by a cap_cmim of 20 × 20 um)
+into two copies that draw 5 uA out of each OTA's IBIAS pin. VCM comes from 16 rppd segments of 0.5/40 (20.5 kOhm each,
+about 10 uA at 3.3 V) and is decoupled by a cap_cmim of 60 × 60 um.
+
+tests/core_loop.test runs benches/core_loop.sp, the core with the XSPICE logic, for 60 periods at tt with a DC input
+of a quarter of full scale. Over the 50 periods after the first 10 the mean of DOUT must lie within 0.16 of 0.25,
+which is the bound that the first integrator's charge balance gives with |x1| under one full scale.
+
+### 4.2 Cost per cycle
+
+The following table gives the cost of the loop's transient on one core, from benches/core_loop.sp with a tone of
+-6 dBFS and the XSPICE logic, as the difference between 100 and 50 periods divided by 50 (runs in /tmp, not in CI,
+on the working tree of the commit that added this section). `set xtrtol=7` and the largest step of 10 ns are set.
+
+| Netlist                                      | Corner  | Core-s per cycle | Steps per cycle |
+|----------------------------------------------|---------|------------------|-----------------|
+| schematic                                    | tt      | 0.757            | 220             |
+| schematic                                    | ss_hot  | 0.683            | 214             |
+| schematic                                    | ff_cold | 0.866            | 230             |
+| merged extractions of both OTAs and sdm2_comp | tt     | 0.732            | 218             |
+
+With a largest step of 50 or 100 ns the transient stopped with "Timestep too small" between 0.5 and 19 us, at IBIAS or
+at the first integrator's bottom plate, with ideal phase sources as well as with the d_cosim logic, and with ideal
+capacitors in place of cap_cmim. The run of the merged extractions used the adc_bridge's default delay of 1 ns. A record of 8192 periods after 256 of start-up therefore costs about 107
+core-minutes at tt and 122 at ff_cold. That is four to five times the figure of the whole-loop probe in the
+architecture (0.148 to 0.175 core-s per cycle at about 95 steps a cycle), and more than one signoff run may take, so
+the sndr bench is not built into signoff yet and its rows stay in signoff/pending. The steps a cycle are the lever:
+at 10 ns the limit alone sets 98 of the 220. The transistor comparator costs about 30 % (0.49 against 0.72 core-s per
+cycle with a behavioural comparator and ideal phases, 50 periods each).
+
+## 5. Sub-cells drawn
 
 The following table lists the sub-cells that are drawn, with their reports.
 
