@@ -301,13 +301,13 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - The logic is also written as XSPICE digital gates (benches/sdm2_logic_xspice.spice), which the event
        simulator steps back itself, and the loop benches use that version
      - tests/xspice_logic.test (every edge within 5 ps of Icarus, faults with TNO or TE halved), and the loop at
-       ff_cold over 50 periods (sdm2 design note, section 4.2)
+       ff_cold over 50 periods (sdm2 design note, section 4.3)
    * - L2
      - With the adc_bridge's default delay of 1 ns on CLK, RSTN and D, the loop with the XSPICE logic stopped with
        "Timestep too small" at the first phase edge after reset at ff_cold
      - medium
      - The bridge delay is 100 ps in benches/core_loop.sp. The cause of the sensitivity was not found
-     - The 50- and 100-period runs at tt, ss_hot and ff_cold (sdm2 design note, section 4.2). tests/core_loop.test
+     - The 50- and 100-period runs at tt, ss_hot and ff_cold (sdm2 design note, section 4.3). tests/core_loop.test
        runs tt only
    * - L3
      - The loop's transient costs 0.68 to 0.87 core-s a cycle at a largest step of 10 ns (220 steps a cycle), four
@@ -315,7 +315,7 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        than a signoff run may take. With a largest step of 50 or 100 ns it stopped with "Timestep too small"
      - high
      - None yet. The sndr, fft_gap and sndr_stretch rows stay in signoff/pending with their schematic items
-     - The cost table in the sdm2 design note, section 4.2
+     - The cost table in the sdm2 design note, section 4.3
    * - L4
      - tests/core_loop.test checks the loop only at tt with a DC input, over 50 periods, against a bound of 0.16
        of full scale, so it catches a dead or inverted loop but not a loss of a few dB

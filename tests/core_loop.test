@@ -49,7 +49,7 @@ proc run_deck {} {
 # DOUT half a period after each rising CLK edge, as 1 and -1.
 proc bits {path} {
     set lines [split [string trim [slurp $path]] \n]
-    if {[lindex $lines 0] ne "time v(clk) v(dout)" && [regexp -all {\S+} [lindex $lines 0]] != 3} {
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time v(clk) v(dout)}} {
         error "[file tail $path]: unexpected header '[lindex $lines 0]'"
     }
     set rows {}

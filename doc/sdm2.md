@@ -200,7 +200,32 @@ tests/core_loop.test runs benches/core_loop.sp, the core with the XSPICE logic, 
 of a quarter of full scale. Over the 50 periods after the first 10 the mean of DOUT must lie within 0.16 of 0.25,
 which is the bound that the first integrator's charge balance gives with |x1| under one full scale.
 
-### 4.2 Cost per cycle
+### 4.2 Runs at ss_hot outside CI
+
+benches/core_loop.sp was run once at ss_hot (mos_ss, wcs passives, 125 C, 3.0 V) for 100 periods with DC inputs, with
+the input common mode at VCM - 0.2 V and VCM + 0.2 V against the reference common mode at VCM - 0.1 V and VCM + 0.1 V,
+and with the fault ota1_tail_eighth applied to a copy of the schematic (scratch decks in /tmp on the working tree
+of this section's commit). The following table gives the mean of DOUT (as ±1) over the last 90 periods. Every run
+completed, and the loop tracks the input over the stable range within 0.011 of full scale at every common mode.
+
+| Input (of full scale) | Input and reference common mode (V from VCM) | Mean of DOUT |
+|-----------------------|----------------------------------------------|--------------|
+| -0.8                  | 0, 0                                         | -0.800       |
+| -0.5                  | 0, 0                                         | -0.489       |
+| 0                     | 0, 0                                         | 0.000        |
+| +0.5                  | 0, 0                                         | +0.489       |
+| +0.8                  | 0, 0                                         | +0.800       |
+| +0.25                 | -0.2, -0.1                                   | +0.244       |
+| +0.25                 | -0.2, +0.1                                   | +0.244       |
+| +0.25                 | +0.2, -0.1                                   | +0.244       |
+| +0.25                 | +0.2, +0.1                                   | +0.244       |
+| +0.5, ota1_tail_eighth | 0, 0                                        | +0.489       |
+| -0.8, ota1_tail_eighth | 0, 0                                        | -0.778       |
+
+With the first OTA's tail cut to an eighth the loop still tracks a DC input, 0.022 off at -0.8, so a DC check does
+not catch that fault. Whether the sndr row does waits for the sndr bench.
+
+### 4.3 Cost per cycle
 
 The following table gives the cost of the loop's transient on one core, from benches/core_loop.sp with a tone of
 -6 dBFS and the XSPICE logic, as the difference between 100 and 50 periods divided by 50 (runs in /tmp, not in CI,
