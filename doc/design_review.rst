@@ -9,7 +9,7 @@ The following table holds every failing case that a review of the design has fou
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
 the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
 the comparator and the logic models were built (C1 to C12), and those found when the loop was first closed on
-its schematic (L1 to L4). Severity is high where
+its schematic (L1 to L5). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
 not built yet names the part that it waits for, and its rows stand in signoff/pending.
@@ -322,3 +322,10 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - low
      - None. The sndr bench is the check of the loop's performance once its cost allows
      - tests/core_loop.test
+   * - L5
+     - With the fault ota1_tail_eighth on the schematic the loop still tracks a DC input at ss_hot (0.022 off at -0.8
+       of full scale), so no DC check catches it
+     - medium
+     - None yet. The fault's target in the loop is the sndr row, once its bench runs; today it is caught by
+       ota1_cm on the OTA's own bench
+     - The run at ss_hot outside CI (sdm2 design note, section 4.2), and the fault ota1_tail_eighth in CI

@@ -247,6 +247,14 @@ the sndr bench is not built into signoff yet and its rows stay in signoff/pendin
 at 10 ns the limit alone sets 98 of the 220. The transistor comparator costs about 30 % (0.49 against 0.72 core-s per
 cycle with a behavioural comparator and ideal phases, 50 periods each).
 
+### 4.4 Noise sources
+
+kT/C and OTA noise will enter the loop's transient as ngspice trrandom sources, Gaussian and held for one sampling
+period, because trnoise draws a new sequence in every run even under a fixed seed, and the rows must repeat under
+signoff's seed. tests/noise_seed.test shows this on the installed ngspice: two runs of tests/cases/noise/seed.sp
+with `.option seed=17` give different trnoise samples and the same trrandom samples. The sources, their sizing from
+.noise and the noise bench are not built yet.
+
 ## 5. Sub-cells drawn
 
 The following table lists the sub-cells that are drawn, with their reports.
