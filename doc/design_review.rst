@@ -9,7 +9,7 @@ The following table holds every failing case that a review of the design has fou
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
 the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
 the comparator and the logic models were built (C1 to C12), and those found when the loop was first closed on
-its schematic (L1 to L5). Severity is high where
+its schematic (L1 to L6). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
 not built yet names the part that it waits for, and its rows stand in signoff/pending.
@@ -329,3 +329,12 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - None yet. The fault's target in the loop is the sndr row, once its bench runs; today it is caught by
        ota1_cm on the OTA's own bench
      - The run at ss_hot outside CI (sdm2 design note, section 4.2), and the fault ota1_tail_eighth in CI
+   * - L6
+     - When PHI1 rises the comparator's input pair kicks back onto the second OTA's outputs: their common mode drops
+       by 0.55 V for about 40 ns and the differential moves by 40 to 60 mV during the decision. In the loop this
+       drives the transient into a Newton failure at any largest step above 10 ns, and it may turn a small input's
+       decision
+     - high
+     - None yet. A preamplifier or another isolation of the latch from the second OTA is the next revision of
+       sdm2_comp. The comp bench's 5 kOhm source model did not show the size of the effect
+     - The bisection at tt recorded in the sdm2 design note, section 4.3. The comp bench does not cover it

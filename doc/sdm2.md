@@ -247,6 +247,25 @@ the sndr bench is not built into signoff yet and its rows stay in signoff/pendin
 at 10 ns the limit alone sets 98 of the 220. The transistor comparator costs about 30 % (0.49 against 0.72 core-s per
 cycle with a behavioural comparator and ideal phases, 50 periods each).
 
+A bisection of the circuit at a largest step of 20 and 50 ns (scratch decks, tt, 50 periods) found the cause of the
+stops. Each one comes 48 to 53 ns after a rising CLK edge, while the comparator is latched, on the first step past
+about 10 ns after the second integrator's outputs cross, and Newton fails even at a step of 1e-19 s, so it is not a
+step-size error. When PHI1 rises the latch's input pair kicks back onto the second OTA's outputs: their common mode
+drops by 0.55 V within 1 ns and takes about 40 ns to recover, and the differential moves by 40 to 60 mV during the
+decision. The loop ran through at 20 or 50 ns with the comparator behind ideal unity buffers, with a behavioural
+comparator, or with a behavioural second OTA. It still stopped with the SR latch as XSPICE gates, with a behavioural
+first OTA, or with ideal resistors for the second OTA's rppd. The same stop also occurred once at 10 ns with abstol
+and vntol loosened (85.5 us into a 100-period run at tt). The kickback is a weakness of the comparator as drawn, not
+only of the simulation, and a preamplifier or another input isolation is the fix that the next comparator revision
+needs (review row L6).
+
+Of the cost of a step, 85 to 87 % is device evaluation, at 4.1 Newton iterations a step and 13 % rejected steps.
+The flattened loop holds 124 PSP transistors, 60 cap_cmim units and 28 rppd, and about 1190 unknowns, of which 868
+are internal nodes of the PSP devices (gate resistance and bulk network of the hv model card). By block, the OTAs
+take about 45 % of the device evaluation, the comparator 26 % and the switches, gating and bias 29 %. About 128 of the
+220 steps a period fall in the 30 ns after each CLK edge, so a larger step alone, once it runs, saves at most about
+30 %.
+
 ### 4.4 Noise sources
 
 kT/C and OTA noise will enter the loop's transient as ngspice trrandom sources, Gaussian and held for one sampling
