@@ -266,7 +266,18 @@ take about 45 % of the device evaluation, the comparator 26 % and the switches, 
 220 steps a period fall in the 30 ns after each CLK edge, so a larger step alone, once it runs, saves at most about
 30 %.
 
-### 4.4 Noise sources
+### 4.4 sndr deck
+
+benches/sndr.sp runs the core with the XSPICE logic at -6 dBFS with the tone on bin 8 of the bench's clock, drops
+256 periods and keeps 8192 samples of DOUT, one a period, half a period after each rising CLK edge. The period is read
+from the CLK source. The control script also windows the same record with the periodic Hann window and runs
+ngspice's fft on it with its own window off. benches/sndr_post.tcl takes the clock from the record's sample spacing
+and prints sndr_db from model/sndr.tcl, the SNDR of ngspice's spectrum under the same bin rules, and fft_gap_db, their
+difference. tests/sndr_post.test holds the post script to records of the ideal loop (model/loop.tcl), to gaps of
+0.09 and 0.11 dB of both signs, to a clock of 819.2 kHz, and to missing and garbled files. The deck has no noise
+sources yet, and it is not a bench of signoff/sdm.toml because of its cost (section 4.3).
+
+### 4.5 Noise sources
 
 kT/C and OTA noise will enter the loop's transient as ngspice trrandom sources, Gaussian and held for one sampling
 period, because trnoise draws a new sequence in every run even under a fixed seed, and the rows must repeat under
