@@ -68,22 +68,37 @@ setcs outdir = `printenv SIGNOFF_DIR || pwd`
 * 256 periods to settle, then one sample a period, half a period after each
 * rising CLK edge, where DOUT holds the bit that edge registered. The period
 * is read from the CLK source, so a bench clocked otherwise keeps its bins.
+* The transient steps at 10 ns: with the analysis step at one period it
+* stopped with 'Timestep too small' at 17 us at tt (sdm2 design note).
 let pulse  = @vclk[pulse]
 let period = pulse[6]
 let start  = period*256
-let stop   = start + period*8191
+let stop   = start + period*8192
 save v(dout)
-tran $&period $&stop $&start 10n
-
-* bitstream as +1 and -1
+tran 10n $&stop $&start 10n
 linearize v(dout)
-let half = vecmax(v(dout))/2
-let bit = 2*(v(dout) gt half) - 1
+set grid = $curplot
+
+* the record, in a plot of its own with one row a period
+setplot new
+let count  = 8192
+let ratio  = period/10n
+let bit    = vector(count)
+let time   = vector(count)
+let half   = vecmax({$grid}.v(dout))/2
+let k = 0
+while k < count
+  let at      = floor(k*ratio + 0.5)
+  let bit[k]  = 2*({$grid}.v(dout)[at] gt half) - 1
+  let time[k] = start + k*period
+  let k = k + 1
+end
+settype time time
+setscale time
 wrdata $outdir/sndr_record.txt bit
 
 * ngspice's fft on the same record, windowed here by the periodic Hann window
 * because its own hanning window is the symmetric one
-let count = length(bit)
 let index = vector(count)
 let windowed = bit*(0.5 - 0.5*cos(2*pi*index/count))
 set specwindow=none

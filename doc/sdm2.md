@@ -274,7 +274,10 @@ from the CLK source. The control script also windows the same record with the pe
 ngspice's fft on it with its own window off. benches/sndr_post.tcl takes the clock from the record's sample spacing
 and prints sndr_db from model/sndr.tcl, the SNDR of ngspice's spectrum under the same bin rules, and fft_gap_db, their
 difference. tests/sndr_post.test holds the post script to records of the ideal loop (model/loop.tcl), to gaps of
-0.09 and 0.11 dB of both signs, to a clock of 819.2 kHz, and to missing and garbled files. The deck has no noise
+0.09 and 0.11 dB of both signs, to a clock of 819.2 kHz, and to missing and garbled files. tests/sndr_deck.test runs
+the deck's control script on a square wave of the tone's period in place of the modulator, whose only in-band
+harmonic, the third, gives 10 log10 9 = 9.542 dB by hand; both SNDR paths read 9.542 dB. The transient steps at
+10 ns, because with the analysis step at one period the tt run stopped at 17 us. The deck has no noise
 sources yet, and it is not a bench of signoff/sdm.toml because of its cost (section 4.3).
 
 ### 4.5 Noise sources
