@@ -336,5 +336,6 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        decision
      - high
      - None yet. A preamplifier or another isolation of the latch from the second OTA is the next revision of
-       sdm2_comp. The comp bench's 5 kOhm source model did not show the size of the effect
+       sdm2_comp. The comp bench's 5 kOhm source model did not show the size of the effect. A scratch preamplifier
+       let one run through at 50 ns steps but stopped at 10 ns, so the stops have a second cause not yet found
      - The bisection at tt recorded in the sdm2 design note, section 4.3. The comp bench does not cover it

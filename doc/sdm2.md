@@ -256,8 +256,11 @@ decision. The loop ran through at 20 or 50 ns with the comparator behind ideal u
 comparator, or with a behavioural second OTA. It still stopped with the SR latch as XSPICE gates, with a behavioural
 first OTA, or with ideal resistors for the second OTA's rppd. The same stop also occurred once at 10 ns with abstol
 and vntol loosened (85.5 us into a 100-period run at tt). The kickback is a weakness of the comparator as drawn, not
-only of the simulation, and a preamplifier or another input isolation is the fix that the next comparator revision
-needs (review row L6).
+only of the simulation, and a preamplifier or another input isolation is what the next comparator revision needs
+(review row L6). It is not the whole story of the stops, though. A scratch copy with a resistor-tailed preamplifier
+in front of the latch ran 100 periods through at a largest step of 50 ns, but the same copy stopped at 27 us at
+10 ns, and the sndr deck at tt stopped at 184 us at 10 ns with the comparator as drawn. The cause of the stops is
+not settled.
 
 Of the cost of a step, 85 to 87 % is device evaluation, at 4.1 Newton iterations a step and 13 % rejected steps.
 The flattened loop holds 124 PSP transistors, 60 cap_cmim units and 28 rppd, and about 1190 unknowns, of which 868
