@@ -24,53 +24,7 @@ set large      0.5
 # reading
 # ---------------------------------------------------------------------------
 
-proc fail {message} {
-    puts stderr "comp_post: $message"
-    exit 1
-}
-
-# A decimal number as ngspice writes it; Tcl would also take 0x10 or 1_000.
-proc finite {word} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
-        return 0
-    }
-    return [expr {abs($word) < 1e300}]
-}
-
-proc lines {name} {
-    set path [file join $::folder $name]
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [string trim [read $channel]]
-    close $channel
-    return [split $text "\n"]
-}
-
-# A table under a header of names; every row holds one finite number a name.
-proc table {name names} {
-    set lines [lines $name]
-    set header [lindex $lines 0]
-    if {[catch {list {*}$header} words] || $words ne $names} {
-        fail "$name: the header should read '$names', not '[string trim $header]'"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {llength $line} count] || $count != [llength $names]} {
-            fail "$name line $number: [llength $names] numbers expected: '$line'"
-        }
-        foreach word $line {
-            if {![finite $word]} {
-                fail "$name line $number: '$word' is not a finite number"
-            }
-        }
-        lappend rows $line
-    }
-    return $rows
-}
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 # ---------------------------------------------------------------------------
 # trip point
@@ -110,7 +64,7 @@ proc trip {} {
 
 # The trip point that the sequence was run about, which must be the search's.
 proc sequence_trip {found} {
-    set lines [lines comp_trip.txt]
+    set lines [lines [file join $::folder comp_trip.txt]]
     if {[llength $lines] != 1 || ![regexp {^trip\s*=\s*(\S+)$} [lindex $lines 0] -> value]
             || ![finite $value]} {
         fail "comp_trip.txt: one line 'trip = NUMBER' expected"

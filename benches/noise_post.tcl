@@ -18,38 +18,13 @@ set least 2048
 # reading
 # ---------------------------------------------------------------------------
 
-proc fail {message} {
-    puts stderr "noise_post: $message"
-    exit 1
-}
-
-# A decimal number as ngspice writes it; Tcl would also take 0x10 or 1_000.
-proc finite {word} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
-        return 0
-    }
-    return [expr {abs($word) < 1e300}]
-}
-
-proc lines {name} {
-    set path [file join $::folder $name]
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [string trim [read $channel]]
-    close $channel
-    if {$text eq ""} {
-        fail "$name is empty"
-    }
-    return [split $text "\n"]
-}
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 # Values of "name = value" lines. Every line must read so, once a name.
 proc values {name} {
     set result [dict create]
     set number 0
-    foreach line [lines $name] {
+    foreach line [lines [file join $::folder $name]] {
         incr number
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] || ![finite $value]} {
             fail "$name line $number: 'name = number' expected: '$line'"
@@ -60,25 +35,6 @@ proc values {name} {
         dict set result $key $value
     }
     return $result
-}
-
-# Rows of a two-column table under the header NAMES.
-proc table {name names} {
-    set lines [lines $name]
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $names} {
-        fail "$name: the header should read '$names'"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![finite [lindex $words 0]] || ![finite [lindex $words 1]]} {
-            fail "$name line $number: two finite numbers expected: '$line'"
-        }
-        lappend rows $words
-    }
-    return $rows
 }
 
 # ---------------------------------------------------------------------------
@@ -101,7 +57,7 @@ if {$sigma <= 0} {
 }
 
 # held values, one a period
-set rows [table noise_held.txt {time held}]
+set rows [pairs noise_held.txt {time held}]
 set count [llength $rows]
 if {$count < $least} {
     fail "noise_held.txt holds $count samples, fewer than $least"

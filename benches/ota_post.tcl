@@ -19,10 +19,7 @@
 # reading
 # ---------------------------------------------------------------------------
 
-proc fail {message} {
-    puts stderr "ota_post: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 # A figure that the data can't give, such as the margin of a loop that never
 # crosses unity. Its group is left out and the others are still printed, so
@@ -31,71 +28,22 @@ proc unmeasured {message} {
     return -code error -errorcode {OTA UNMEASURED} $message
 }
 
-proc finite {word} {
-    if {![string is double -strict $word]} {
-        return 0
-    }
-    return [expr {$word == $word && abs($word) < 1e300}]
-}
-
-# A wrdata table: a header of names, then rows of numbers. A complex vector
-# takes two columns under one name. Returns the rows.
-proc table {name names} {
-    set path [file join $::folder $name]
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set header [lindex $lines 0]
-    if {[catch {list {*}$header} words] || $words ne $names} {
-        fail "$path: the header should read '$names', not '[string trim $header]'"
-    }
-    set columns [llength $names]
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {llength $line} count] || $count != $columns} {
-            fail "$path line $number: $columns numbers expected: '$line'"
-        }
-        foreach word $line {
-            if {![finite $word]} {
-                fail "$path line $number: '$word' is not a finite number"
-            }
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 2} {
-        fail "$path holds fewer than two rows"
-    }
-    return $rows
-}
-
 # The 'name = value' lines that ngspice's print wrote.
 proc scalars {name required} {
     set path [file join $::folder $name]
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
     set values [dict create]
-    foreach line [split [read $channel] "\n"] {
+    foreach line [lines $path] {
         if {[string trim $line] eq ""} {
             continue
         }
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            close $channel
             fail "$path: unreadable line '$line'"
         }
         if {![finite $value]} {
-            close $channel
             fail "$path: $key = '$value' is not a finite number"
         }
         dict set values $key $value
     }
-    close $channel
     foreach key $required {
         if {![dict exists $values $key]} {
             fail "$path has no value for $key"
@@ -159,7 +107,7 @@ proc margin {what points} {
 # Middlebrook's double injection: T = (Tv Ti - 1)/(Tv + Ti + 2).
 proc middlebrook {name} {
     set points {}
-    foreach row [table $name {frequency vx vx vy vy ix ix iy iy}] {
+    foreach row [table $name {frequency vx vx vy vy ix ix iy iy} 2] {
         lassign $row frequency xr xi yr yi ixr ixi iyr iyi
         if {[catch {
             set tv [cneg [cdiv [list $xr $xi] [list $yr $yi]]]
@@ -178,7 +126,7 @@ proc middlebrook {name} {
 # The CMFB loop from the closed-loop response H = VOCM/VCM, T = H/(1 - H).
 proc cmloop {name} {
     set points {}
-    foreach row [table $name {frequency vocm vocm vcmd vcmd}] {
+    foreach row [table $name {frequency vocm vocm vcmd vcmd} 2] {
         lassign $row frequency or oi cr ci
         if {[catch {
             set closed [cdiv [list $or $oi] [list $cr $ci]]
@@ -197,7 +145,7 @@ proc cmloop {name} {
 
 # DC gains in dB at the mid, low and high input common mode.
 proc gains {name} {
-    set rows [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi}]
+    set rows [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi} 2]
     set result {}
     foreach column {1 3 5} {
         set first [cabs [lrange [lindex $rows 0] $column $column+1]]
@@ -216,7 +164,7 @@ proc gains {name} {
 # Unity-gain frequency at the mid common mode.
 proc unity {name} {
     set previous {}
-    foreach row [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi}] {
+    foreach row [table $name {frequency ad_mid ad_mid ad_lo ad_lo ad_hi ad_hi} 2] {
         set size [cabs [lrange $row 1 2]]
         if {$size == 0} {
             unmeasured "$name: zero gain at [lindex $row 0] Hz"
@@ -302,7 +250,7 @@ proc sample {rows column time} {
 # output crosses both points on one steady ramp.
 proc slews {name times} {
     set rows {}
-    foreach row [table $name {time outp outn}] {
+    foreach row [table $name {time outp outn} 2] {
         lassign $row time outp outn
         lappend rows [list $time $outp $outn [expr {($outp + $outn)/2}] [expr {$outp - $outn}]]
     }

@@ -9,37 +9,8 @@
 # Hann window, frequency and magnitude). The clock is the record's own
 # sample spacing, so the bins follow the clock that the deck ran at.
 
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] model sndr.tcl]
-
-proc fail {message} {
-    puts stderr "sndr_post: $message"
-    exit 1
-}
-
-# The rows of a two-column table under the header NAMES.
-proc table {name names} {
-    set path [file join $::folder $name]
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $names} {
-        fail "$name: the header should read '$names'"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![sndr::finite [lindex $words 0]] || ![sndr::finite [lindex $words 1]]} {
-            fail "$name line $number: two finite numbers expected: '$line'"
-        }
-        lappend rows $words
-    }
-    return $rows
-}
 
 if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
@@ -47,7 +18,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set folder $env(SIGNOFF_DIR)
 
 # record and its clock
-set rows [table sndr_record.txt {time bit}]
+set rows [pairs sndr_record.txt {time bit}]
 if {[llength $rows] != 8192} {
     fail "sndr_record.txt holds [llength $rows] samples, not 8192"
 }
@@ -71,7 +42,7 @@ for {set k 1} {$k < 8192} {incr k} {
 set fs [expr {1.0/$period}]
 
 # the same record through ngspice's fft
-set spectrum [table sndr_spectrum.txt {frequency mag(windowed)}]
+set spectrum [pairs sndr_spectrum.txt {frequency mag(windowed)}]
 if {[llength $spectrum] != 4097} {
     fail "sndr_spectrum.txt holds [llength $spectrum] bins, not 4097"
 }

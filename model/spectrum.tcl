@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] sndr.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches tables.tcl]
 
 # The family is one installed font, not sans-serif or a list, because the
 # SVG renderer built into ImageMagick takes it as a single font name and
@@ -20,23 +21,13 @@ namespace eval plot {
     variable font    {font-family="DejaVu Sans"}
 }
 
-proc fail {message} {
-    puts stderr "spectrum: $message"
-    exit 1
-}
-
 # ---------------------------------------------------------------------------
 # record
 # ---------------------------------------------------------------------------
 
 # FS is taken as given, and the time column is not checked against it.
 proc read_bits {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [lines $path]
 
     if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time bit}} {
         fail "$path: the header should read 'time bit'"

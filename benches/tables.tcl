@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# tables.tcl -- reading the records of the post scripts
+# ---------------------------------------------------------------------------
+
+# The message starts with the name of the script that was run, such as
+# noise_post for benches/noise_post.tcl.
+proc fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+# A decimal number as ngspice writes it; Tcl would also take 0x10 or 1_000.
+proc finite {word} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
+        return 0
+    }
+    return [expr {abs($word) < 1e300}]
+}
+
+proc lines {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        fail "$path is empty"
+    }
+    return [split $text "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# tables of the run folder
+# ---------------------------------------------------------------------------
+
+# Rows of a two-column table under the header NAMES.
+proc pairs {name names} {
+    set lines [lines [file join $::folder $name]]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $names} {
+        fail "$name: the header should read '$names'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![finite [lindex $words 0]] || ![finite [lindex $words 1]]} {
+            fail "$name line $number: two finite numbers expected: '$line'"
+        }
+        lappend rows $words
+    }
+    return $rows
+}
+
+# Rows of a wrdata table under a header of names, one finite number a name.
+# A complex vector takes two columns under one name. A table of fewer than
+# LEAST rows fails.
+proc table {name names {least 0}} {
+    set lines [lines [file join $::folder $name]]
+    set header [lindex $lines 0]
+    if {[catch {list {*}$header} words] || $words ne $names} {
+        fail "$name: the header should read '$names', not '[string trim $header]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != [llength $names]} {
+            fail "$name line $number: [llength $names] numbers expected: '$line'"
+        }
+        foreach word $line {
+            if {![finite $word]} {
+                fail "$name line $number: '$word' is not a finite number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < $least} {
+        fail "$name holds fewer than $least rows"
+    }
+    return $rows
+}
