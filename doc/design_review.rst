@@ -9,7 +9,7 @@ The following table holds every failing case that a review of the design has fou
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
 the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
 the comparator and the logic models were built (C1 to C12), and those found when the loop was first closed on
-its schematic (L1 to L6). Severity is high where
+its schematic (L1 to L7). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
 not built yet names the part that it waits for, and its rows stand in signoff/pending.
@@ -28,15 +28,22 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        core-minutes each
      - high
      - One sndr record a corner at -6 dBFS, a 4096-cycle ripple record, an AC PSRR row in place of ripple
-       mismatch, `minutes` on every long bench, the extracted core's cost per cycle measured before layout
-     - Waits for sdm2_core and the sndr bench. The CI run of the OTAs is timed in the sdm2_ota1 report, section 6
+       mismatch, `minutes` on every long bench, the extracted core's cost per cycle measured before layout. The
+       cost is measured: 0.97 core-s a cycle on the schematic and 1.09 on the merged extractions at tt with the
+       2 ns step that the stops need (row L7), about 136 and 153 core-minutes a record, against the 0.07 that
+       the fix asked for. The sndr and ripple benches are therefore not in CI, and their rows stay in
+       signoff/pending with that reason
+     - The cost table and the CI budget table of the sdm2 design note, sections 4.3 and 4.8. Not covered: the
+       fix's cost per cycle is not reached, and no signoff run holds an sndr record
    * - A2
      - Sampled kT/C noise sized from .noise over the band misses the folded thermal term, and densities fixed at
        27 C miss by more than 1 dB at the temperature corners
      - high
      - Seeded trrandom sources held for one sampling period, sized in each run at its own corner from .noise
        integrated past 1/(2 pi Ron Cs)
-     - Waits for the switches, Cs1 and the noise bench
+     - The noise bench in signoff/sdm.toml at its seven corners (row noise_check, at most 0.021 dB against
+       1 dB), and tests/noise_hand.test, whose 2kT/Cs1 per side reads 91.1 uV by hand and from .noise at tt
+       (sdm2 design note, section 4.6)
    * - A3
      - A switched-capacitor CMFB has no DC path, so .op fails or rails the outputs
      - high
@@ -79,8 +86,10 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
    * - A10
      - SNDR bins fixed at 1.024 MHz overstate the margin by 3.4 dB when the clock is slow
      - medium
-     - Tone bin and band edge computed from the bench's clock
-     - Waits for the SNDR code and the sndr bench
+     - Tone bin and band edge computed from the bench's clock, in model/sndr.tcl, and the noise sources' hold
+       time and their sizing read the clock from the deck's CLK source
+     - tests/sndr.test at 819.2 kHz (tone on bin 10 and band edge on bin 40, by hand from 1 kHz and 4 kHz at
+       100 Hz a bin) and at 1.2288 MHz, and tests/sndr_post.test on a record clocked at 819.2 kHz
    * - A11
      - Start-up judged by CLK alone passes a starved reference
      - medium
@@ -98,13 +107,19 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        fault re-runs only its own OTA's bench. One instance a rig, 10 points a decade, a shorter step, and the
        project's own extraction with merged fingers. At tt the three decks take 14.8 core-s on the own extraction,
        against 144.2 for the former deck on one OTA
-     - Clean-clone CI on 2 cores: 1 min 57 s (sdm2_ota1 report, section 6)
+     - Clean-clone CI on 2 cores: 1 min 57 s when the OTAs landed (sdm2_ota1 report, section 6), and 5 min
+       32 s with the noise bench (3 min 35 s on 8 cores), with the time of each signoff group in the sdm2 design
+       note, section 4.8. The sndr and ripple benches are not in CI (row A1)
    * - A14
      - osc_simple_mirror cannot fail pushing, and the noise check is circular for the OTA
      - medium
      - The fault is listed as a miss with its calculation, a row holds IBOUT's line regulation, and hand points
-       stand beside the noise bench
-     - Waits for relosc and the noise bench
+       stand beside the noise bench. Each .noise integral runs to 100 times its network's own noise bandwidth,
+       and a run whose integral still grows by 1 % in its top octave stops
+     - The noise half: tests/noise_hand.test (kT/Cs1 within 5 %, the first OTA's first stage within 0.7 to 1.4
+       and the whole OTA within 0.8 to 1.7 of hand figures from gm, Cc and the feedback factor, with the
+       comparison of the whole OTA to the first-stage figure a listed miss), and noise_bench-22, in which an
+       integral to 4 times the bandwidth stops the run. The oscillator half waits for relosc
    * - P1
      - relosc's frequency follows its reference current with a fixed threshold
      - high
@@ -314,7 +329,8 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        to five times the architecture's probe, so one 8192-cycle record takes about 107 core-minutes at tt, more
        than a signoff run may take. With a largest step of 50 or 100 ns it stopped with "Timestep too small"
      - high
-     - None yet. The sndr, fft_gap and sndr_stretch rows stay in signoff/pending with their schematic items
+     - None yet. The sndr, fft_gap and sndr_stretch rows stay in signoff/pending with their schematic items.
+       With the noise sources and the 2 ns step of row L7 the cost is 0.97 core-s a cycle at tt
      - The cost table in the sdm2 design note, section 4.3
    * - L4
      - tests/core_loop.test checks the loop only at tt with a DC input, over 50 periods, against a bound of 0.16
@@ -326,9 +342,10 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - With the fault ota1_tail_eighth on the schematic the loop still tracks a DC input at ss_hot (0.022 off at -0.8
        of full scale), so no DC check catches it
      - medium
-     - None yet. The fault's target in the loop is the sndr row, once its bench runs; today it is caught by
-       ota1_cm on the OTA's own bench
-     - The run at ss_hot outside CI (sdm2 design note, section 4.2), and the fault ota1_tail_eighth in CI
+     - None yet. In CI the fault is caught by ota1_cm on the OTA's own bench. In the loop the sndr deck's noise
+       sizing stops the run at ss_hot, because the faulty OTA's noise integral does not converge, so the deck
+       gives no SNDR figure of the faulty loop
+     - The runs at ss_hot outside CI (sdm2 design note, section 4.2), and the fault ota1_tail_eighth in CI
    * - L6
      - When PHI1 rises the comparator's input pair kicks back onto the second OTA's outputs: their common mode drops
        by 0.55 V for about 40 ns and the differential moves by 40 to 60 mV during the decision. In the loop this
@@ -337,5 +354,15 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - high
      - None yet. A preamplifier or another isolation of the latch from the second OTA is the next revision of
        sdm2_comp. The comp bench's 5 kOhm source model did not show the size of the effect. A scratch preamplifier
-       let one run through at 50 ns steps but stopped at 10 ns, so the stops have a second cause not yet found
-     - The bisection at tt recorded in the sdm2 design note, section 4.3. The comp bench does not cover it
+       let one run through at 50 ns steps but stopped at 10 ns, so the stops have a second cause (row L7)
+     - The bisection at tt recorded in the sdm2 design note, section 4.4. The comp bench does not cover it
+   * - L7
+     - The loop's transient stops with "Timestep too small" at phase edges far more often at -40 C than at 27 C
+       or 125 C: at ff_cold within 3 to 250 us in 20 of 24 scratch variants, and tt at -40 C after 17 us, while
+       tt and ss_hot ran 1 ms at 10 ns. No simulator option, added node capacitance, slower edge, input buffer
+       or change of the noise sources cured it, and the place of a stop moves with any change
+     - high
+     - None found. The sndr deck steps at 2 ns at most, which ran 300 us at ff_cold in a scratch run but
+       stopped the full ff_cold record at 87.9 us. The ff_cold items of the sndr, fft_gap and sndr_stretch rows
+       stay unmet in signoff/pending
+     - The table of runs in the sdm2 design note, section 4.4, and the records of section 4.7

@@ -45,7 +45,7 @@ The following table gives the folders of the repository.
 | extract/    | The project's own extraction, parallel fingers merged into m         |
 | checks/     | The project's own layout checks (mirror-image couplings)             |
 | rtl/        | Verilog of the clock generator and output register, and its testbench |
-| model/      | The SNDR code and the ideal loop in Tcl                              |
+| model/      | The SNDR code, the ideal loop and the spectrum plot in Tcl           |
 | benches/    | ngspice decks, their generator and their Tcl post scripts            |
 | signoff/    | sdm.toml, the locked limits copies and the open items (pending)      |
 | tests/      | tclsh tests, own cases, planted faults (tests/faults)                |

@@ -223,73 +223,279 @@ completed, and the loop tracks the input over the stable range within 0.011 of f
 | -0.8, ota1_tail_eighth | 0, 0                                        | -0.778       |
 
 With the first OTA's tail cut to an eighth the loop still tracks a DC input, 0.022 off at -0.8, so a DC check does
-not catch that fault. Whether the sndr row does waits for the sndr bench.
+not catch that fault. The sndr deck does, though not through SNDR. With the fault on a copy of the schematic at
+ss_hot (scratch run outside CI, working tree of the commit that added section 4.6) the noise sizing stopped the run
+before the transient: the first OTA's noise bandwidth fell from 35.4 to 2.9 MHz, and its integral to 100 times that
+still grew by 3.1 % in its top octave, past the sizing's 1 %. No SNDR figure of the faulty loop was therefore taken.
 
 ### 4.3 Cost per cycle
 
-The following table gives the cost of the loop's transient on one core, from benches/core_loop.sp with a tone of
--6 dBFS and the XSPICE logic, as the difference between 100 and 50 periods divided by 50 (runs in /tmp, not in CI,
-on the working tree of the commit that added this section). `set xtrtol=7` and the largest step of 10 ns are set.
+The following table gives the cost of the loop's transient on one core. The core_loop rows come from
+benches/core_loop.sp with a tone of -6 dBFS, the XSPICE logic, `set xtrtol=7` and a largest step of 10 ns, as the
+difference between 100 and 50 periods divided by 50 (runs in /tmp, not in CI, on the working tree of the commit that
+added them). The sndr rows come from the sndr deck as it now stands, with its noise sources. The two plain sndr
+rows are the difference of the CPU time of a 110-period and a 60-period run divided by 50, and the sndr record rows
+are the CPU time of a whole record of 8448 periods divided by 8448, all on a machine that ran seven or eight sndr
+runs at the same time (runs in /tmp and build/signoff on the working tree of this section's commit, section 4.7).
+The merged extractions were put in place of the schematics of sdm2_ota1, sdm2_ota2 and sdm2_comp by hand, because
+signoff uses the extracted cells only with a layout of sdm2_core.
 
-| Netlist                                      | Corner  | Core-s per cycle | Steps per cycle |
-|----------------------------------------------|---------|------------------|-----------------|
-| schematic                                    | tt      | 0.757            | 220             |
-| schematic                                    | ss_hot  | 0.683            | 214             |
-| schematic                                    | ff_cold | 0.866            | 230             |
-| merged extractions of both OTAs and sdm2_comp | tt     | 0.732            | 218             |
+| Deck       | Netlist                                        | Corner  | Largest step | Core-s per cycle | Steps per cycle |
+|------------|------------------------------------------------|---------|--------------|------------------|-----------------|
+| core_loop  | schematic                                      | tt      | 10 ns        | 0.757            | 220             |
+| core_loop  | schematic                                      | ss_hot  | 10 ns        | 0.683            | 214             |
+| core_loop  | schematic                                      | ff_cold | 10 ns        | 0.866            | 230             |
+| core_loop  | merged extractions of both OTAs and sdm2_comp  | tt      | 10 ns        | 0.732            | 218             |
+| sndr       | schematic                                      | tt      | 2 ns         | 0.967            | not counted     |
+| sndr       | merged extractions of both OTAs and sdm2_comp  | tt      | 2 ns         | 1.087            | not counted     |
+| sndr record | schematic                                      | tt      | 2 ns         | 0.967            | not counted     |
+| sndr record | schematic                                      | ss_hot  | 2 ns         | 0.948            | not counted     |
+| sndr record | schematic                                      | ss_hot  | 10 ns        | 0.462            | not counted     |
 
-With a largest step of 50 or 100 ns the transient stopped with "Timestep too small" between 0.5 and 19 us, at IBIAS or
-at the first integrator's bottom plate, with ideal phase sources as well as with the d_cosim logic, and with ideal
-capacitors in place of cap_cmim. The run of the merged extractions used the adc_bridge's default delay of 1 ns. A record of 8192 periods after 256 of start-up therefore costs about 107
-core-minutes at tt and 122 at ff_cold. That is four to five times the figure of the whole-loop probe in the
-architecture (0.148 to 0.175 core-s per cycle at about 95 steps a cycle), and more than one signoff run may take, so
-the sndr bench is not built into signoff yet and its rows stay in signoff/pending. The steps a cycle are the lever:
-at 10 ns the limit alone sets 98 of the 220. The transistor comparator costs about 30 % (0.49 against 0.72 core-s per
-cycle with a behavioural comparator and ideal phases, 50 periods each).
+The noise sizing adds about 5 core-seconds to a run. A record of 8192 periods after 256 of start-up thus costs
+about 136 core-minutes at tt on the schematic and 153 on the merged extractions, six to seven times the figure of
+the whole-loop probe in the architecture (0.148 to 0.175 core-s per cycle at about 95 steps a cycle) and more than
+one signoff run may take. The transistor comparator costs about 30 % (0.49 against 0.72 core-s per cycle with a
+behavioural comparator and ideal phases, 50 periods each, at 10 ns). At 10 ns the largest step alone set 98 of the
+220 steps a cycle, and about 128 of the 220 fall in the 30 ns after each CLK edge, so a step above 10 ns, once the
+transient runs at one, saves at most about 30 %. The step from 2 to 10 ns halves the cost (ss_hot records).
 
-A bisection of the circuit at a largest step of 20 and 50 ns (scratch decks, tt, 50 periods) found the cause of the
-stops. Each one comes 48 to 53 ns after a rising CLK edge, while the comparator is latched, on the first step past
-about 10 ns after the second integrator's outputs cross, and Newton fails even at a step of 1e-19 s, so it is not a
-step-size error. When PHI1 rises the latch's input pair kicks back onto the second OTA's outputs: their common mode
-drops by 0.55 V within 1 ns and takes about 40 ns to recover, and the differential moves by 40 to 60 mV during the
-decision. The loop ran through at 20 or 50 ns with the comparator behind ideal unity buffers, with a behavioural
-comparator, or with a behavioural second OTA. It still stopped with the SR latch as XSPICE gates, with a behavioural
-first OTA, or with ideal resistors for the second OTA's rppd. The same stop also occurred once at 10 ns with abstol
-and vntol loosened (85.5 us into a 100-period run at tt). The kickback is a weakness of the comparator as drawn, not
-only of the simulation, and a preamplifier or another input isolation is what the next comparator revision needs
-(review row L6). It is not the whole story of the stops, though. A scratch copy with a resistor-tailed preamplifier
-in front of the latch ran 100 periods through at a largest step of 50 ns, but the same copy stopped at 27 us at
-10 ns, and the sndr deck at tt stopped at 184 us at 10 ns with the comparator as drawn. The cause of the stops is
-not settled.
+Of the cost of a step, 85 to 87 % is device evaluation, at 4.1 Newton iterations a step and 13 % rejected steps (tt,
+10 ns). The flattened loop holds 124 PSP transistors, 60 cap_cmim units and 28 rppd, and about 1190 unknowns, of
+which 868 are internal nodes of the PSP devices (gate resistance and bulk network of the hv model card). By block,
+the OTAs take about 45 % of the device evaluation, the comparator 26 % and the switches, gating and bias 29 %.
 
-Of the cost of a step, 85 to 87 % is device evaluation, at 4.1 Newton iterations a step and 13 % rejected steps.
-The flattened loop holds 124 PSP transistors, 60 cap_cmim units and 28 rppd, and about 1190 unknowns, of which 868
-are internal nodes of the PSP devices (gate resistance and bulk network of the hv model card). By block, the OTAs
-take about 45 % of the device evaluation, the comparator 26 % and the switches, gating and bias 29 %. About 128 of the
-220 steps a period fall in the 30 ns after each CLK edge, so a larger step alone, once it runs, saves at most about
-30 %.
+### 4.4 Stops of the transient
 
-### 4.4 sndr deck
+The transient of the loop stops now and then with "Timestep too small", Newton failing even at a step of 1e-20 s,
+almost always with "cause unrecorded". At a largest step of 50 or 100 ns it stopped between 0.5 and 19 us, at 10 ns
+the sndr deck at tt stopped at 1.542 ms (in its noise-sized form, 13 minutes into a record), and at ff_cold at 10 ns
+it stopped within 3 to 250 us in 20 of the 24 variants of the table below. Each of the eight stops whose time was set against the clock (seven at ff_cold and the tt record) fell in the
+ramp of a phase edge: PHI1 rising (16 ns after CLK rises), PHI1 falling (8 ns after CLK falls) or PHI2 rising (17 ns
+after CLK falls).
+
+An earlier bisection at tt with largest steps of 20 and 50 ns (scratch decks, 50 periods) placed the stops 48 to 53 ns
+after a rising CLK edge and found that the comparator's input pair kicks back onto the second OTA's outputs when PHI1
+rises: their common mode drops by 0.55 V within 1 ns and takes about 40 ns to recover, and the differential moves by
+40 to 60 mV during the decision. The loop ran through at 20 or 50 ns with the comparator behind ideal unity buffers,
+with a behavioural comparator, or with a behavioural second OTA. The kickback is a weakness of the comparator as
+drawn and stays on the review table (row L6). It is not the cause of the stops at ff_cold, though, where the loop
+with the comparator behind ideal buffers stopped at 79 us.
+
+The following table gives the runs of the sndr deck at ff_cold made for this section (one-core runs of scratch
+copies of the deck that signoff wrote, to 200, 300 or 600 us, largest step 10 ns unless the variant says
+otherwise, working tree of this section's commit). A run that reached its end is marked "ran".
+
+| Variant                                                                        | Stop (us) |
+|--------------------------------------------------------------------------------|-----------|
+| the deck as signoff wrote it                                                   | 22.0      |
+| 10 fF to ground on every inner node of the comparator and the NAND gates       | ran 200   |
+| 10 fF on the regenerative latch's nodes (TAIL, XP, XN, OP, ON) alone           | ran 200   |
+| 10 fF on the SR latch's nodes alone                                            | 3.4       |
+| 10 fF on NQ and NQB alone                                                      | 18.6      |
+| 2 fF on every inner node of the comparator and the NAND gates                  | 99.6      |
+| sdm2_comp's extracted capacitance (2.7 to 23 fF) on its inner nodes            | 58.6      |
+| D through 10 kOhm and 1 pF into the adc_bridge                                 | 31.3      |
+| no adc_bridge on D (DOUT constant)                                             | 152.4     |
+| comparator behind ideal unity buffers                                          | 79.1      |
+| noise sources step 10 ns after CLK rises                                       | 6.9       |
+| no noise sources                                                               | 65.4      |
+| phase edges of 5 ns                                                            | 17.1      |
+| gmin 1e-12 (default), 1e-9, 1e-8                                               | 37.6, 165.5, 10.8 |
+| reltol 1e-4                                                                    | 116.7     |
+| chgtol 1e-16                                                                   | 178.2     |
+| abstol 1e-11 and vntol 1e-5                                                    | 149.9     |
+| rshunt 1e9                                                                     | 113.8     |
+| method gear                                                                    | 13.2      |
+| trtol 1 (no xtrtol)                                                            | 247.6     |
+| trtol 1 and 10 fF on the regenerative latch's nodes                            | ran 300   |
+| largest step 2 ns                                                              | ran 300   |
+| ff at 27 C, 3.6 V                                                              | ran 300   |
+| ff at -40 C, 3.3 V                                                             | 113.8     |
+| tt at -40 C, 3.3 V                                                             | 17.1      |
+| tt at -40 C with rshunt 1e9, with gmin 1e-8                                    | ran 300, ran 300 |
+| tt at -40 C with abstol 1e-9 and vntol 1e-4, with reltol 1e-2                  | 80.6, 52.7 |
+
+The stops follow the temperature. At 27 C the deck ran 1 ms at tt and at ss_hot (125 C) with and without the
+comparator's extracted capacitance, and 300 us at ff and 3.6 V, while tt at -40 C stopped after 17 us. Where a
+variant ran, the same change failed at the other corner or at another time, so no option and no added capacitance is
+a cure, and the place of a stop moves with any change of the circuit. The cause was not found. The sndr deck
+therefore runs at a largest step of 2 ns, which ran 300 us at ff_cold and costs 2.05 times the 10 ns step on the
+same deck at ss_hot (section 4.3). A smaller step is not a simulator option that can move SNDR against the design, but it does not remove the
+stops either. Section 4.7 gives what the full records did.
+
+### 4.5 sndr deck
 
 benches/sndr.sp runs the core with the XSPICE logic at -6 dBFS with the tone on bin 8 of the bench's clock, drops
 256 periods and keeps 8192 samples of DOUT, one a period, half a period after each rising CLK edge. The period is read
-from the CLK source. The control script also windows the same record with the periodic Hann window and runs
-ngspice's fft on it with its own window off. benches/sndr_post.tcl takes the clock from the record's sample spacing
-and prints sndr_db from model/sndr.tcl, the SNDR of ngspice's spectrum under the same bin rules, and fft_gap_db, their
-difference. tests/sndr_post.test holds the post script to records of the ideal loop (model/loop.tcl), to gaps of
-0.09 and 0.11 dB of both signs, to a clock of 819.2 kHz, and to missing and garbled files. tests/sndr_deck.test runs
-the deck's control script on a square wave of the tone's period in place of the modulator, whose only in-band
-harmonic, the third, gives 10 log10 9 = 9.542 dB by hand; both SNDR paths read 9.542 dB. The transient steps at
-10 ns, because with the analysis step at one period the tt run stopped at 17 us. The deck has no noise
-sources yet, and it is not a bench of signoff/sdm.toml because of its cost (section 4.3).
+from the CLK source. Before the transient the control script sizes the two noise sources at the run's corner
+(section 4.6), with the loop left out of the netlist by `.if (nz_sizing == 0)` because the switched-capacitor loop
+has no operating point for .noise. The transient steps at 2 ns at most (section 4.4), and the control script stops
+the run with an error when the transient ends before the last sample. It also windows the same record with the
+periodic Hann window and runs ngspice's fft on it with its own window off. benches/sndr_post.tcl takes the clock from
+the record's sample spacing and prints sndr_db from model/sndr.tcl, the SNDR of ngspice's spectrum under the same
+bin rules, and fft_gap_db, their difference. tests/sndr_post.test holds the post script to records of the ideal loop
+(model/loop.tcl), to gaps of 0.09 and 0.11 dB of both signs, to a clock of 819.2 kHz, and to missing and garbled
+files. tests/sndr_deck.test runs the deck's control script, less its noise sizing lines, on a square wave of the
+tone's period in place of the modulator, whose only in-band harmonic, the third, gives 10 log10 9 = 9.542 dB by hand.
+Both SNDR paths read 9.542 dB. The deck is not a bench of signoff/sdm.toml because of its cost and its stops
+(sections 4.3, 4.4 and 4.8).
 
-### 4.5 Noise sources
+model/spectrum.tcl draws the windowed spectrum of a record as SVG, in dBFS with a full-scale sine at 0 dBFS, and
+tests/spectrum.test holds it to a record of the ideal loop at -6 dBFS and to a square wave on bin 8, whose
+fundamental reads 20 log10(4/pi) = +2.10 dBFS by hand. The PNG in doc/ is converted from that SVG with ImageMagick.
 
-kT/C and OTA noise will enter the loop's transient as ngspice trrandom sources, Gaussian and held for one sampling
-period, because trnoise draws a new sequence in every run even under a fixed seed, and the rows must repeat under
-signoff's seed. tests/noise_seed.test shows this on the installed ngspice: two runs of tests/cases/noise/seed.sp
-with `.option seed=17` give different trnoise samples and the same trrandom samples. The sources, their sizing from
-.noise and the noise bench are not built yet.
+### 4.6 Noise sources
+
+kT/C and OTA noise enter the loop's transient as two ngspice trrandom sources in series with the inputs, one a
+side, Gaussian and held for one clock period. They step in the middle of each rising CLK edge and are held through
+the PHI1 that follows, so that Cs1 samples one value whole. trnoise is not used because it draws a new sequence in
+every run even under a fixed seed, and the rows must repeat under signoff's seed. tests/noise_seed.test shows this
+on the installed ngspice: two runs of tests/cases/noise/seed.sp with `.option seed=17` give different trnoise
+samples and the same trrandom samples.
+
+Each run sizes its own sources at its own corner. benches/noise_decks.tcl writes the sizing lines into the control
+script of each deck that uses them (benches/sndr.sp and benches/noise.sp), between two marker lines, because
+ngspice 45 reads a file named to `source` as a circuit of its own. The lines run .noise on three fixtures of
+benches/noise_sizing.spice, set the rms of each source per side with alterparam and reset, after which the
+fixtures drop out of the circuit and the loop comes in. The three parts, each per side and referred to the input,
+are the following:
+
+- ktc1, the sampling branch in PHI1 (input transmission gate, Cs1 and its top-plate switch),
+- ktc2, the same branch with VREFP on its bottom plate, standing for PHI2,
+- ota, the first OTA in PHI2 with Cf1, Cs1 and the loads of its bench, at its summing nodes.
+
+Each part is integrated from 10 Hz to 100 times the network's own noise bandwidth, which is the first frequency
+above the clock at which the output density has fallen to half its value at the clock. The upper limit thus
+follows each network's closed-loop bandwidth at the corner, and a sizing that would stop too early shows in the
+share of the integral in its top octave. The run stops with an error when that share reaches 1 %, when a bandwidth
+lies past the 10 GHz sweep, or when a part is not positive. sig_n is the root sum of squares of the three parts.
+The in-band 1/f part of the OTA is printed as ota_flicker_pct, its share of the white in-band noise. The sources
+are white, so they hold the 1/f part's power but spread it over the whole Nyquist band.
+
+The noise bench (benches/noise.sp, a bench of signoff/sdm.toml) drives the PHI1 branch of each side from its
+source at a DC input and holds the differential voltage across Cs1 once a period, 2048 periods, 100 ns after CLK
+falls. trnoise_error_db is the magnitude of the ratio, in dB, of the held variance to 2 sig_n^2. A variance
+estimated from 2048 samples has an rms error of 3.1 % (0.13 dB), so the row's 1 dB is about seven times that. The
+following table gives the figures of `signoff sim` of the bench at the seven corners of signoff/sdm.toml, on the
+merged extraction of sdm2_ota1 (working tree of this section's commit).
+
+| Corner      | ktc1 (uV) | ktc2 (uV) | ota (uV) | sig_n (uV) | OTA noise bandwidth (MHz) | ota_flicker_pct | trnoise_error_db |
+|-------------|-----------|-----------|----------|------------|---------------------------|-----------------|------------------|
+| tt          | 64.4      | 64.3      | 92.0     | 129.4      | 53.5                      | 56              | 0.002            |
+| ss_hot      | 70.9      | 70.8      | 102.0    | 143.0      | 35.4                      | 69              | 0.005            |
+| ff_cold     | 59.7      | 59.7      | 84.3     | 119.4      | 73.2                      | 45              | 0.000            |
+| sf_cold     | 56.8      | 56.7      | 82.4     | 115.0      | 71.6                      | 51              | 0.021            |
+| fs_hot      | 74.3      | 74.2      | 104.9    | 148.4      | 37.1                      | 61              | 0.003            |
+| ss_hot_bcs  | 78.3      | 78.2      | 108.3    | 154.9      | 37.6                      | 59              | 0.005            |
+| ff_cold_wcs | 54.1      | 54.1      | 82.2     | 112.3      | 76.6                      | 51              | 0.000            |
+
+The errors are far smaller than the 0.13 dB that one record's sampling gives, because signoff's seed 1 happens to
+draw a sample variance close to its expectation. With seeds 7 and 11 the tt deck read 0.041 and 0.077 dB (scratch
+runs of the same deck outside CI), which is the expected scatter.
+
+Two points are compared by hand in tests/noise_hand.test, which runs the sizing lines on the schematic OTA at tt
+after an operating point that prints the inputs of the hand figures:
+
+- The switches' kT/C. Cs1 of the kit's four units at tt gives kT/Cs1 = 4.148e-9 V^2 (64.4 uV), against 4.153e-9 and
+  4.141e-9 V^2 for ktc1 and ktc2, so 2kT/Cs1 per side is 91.1 uV by hand and 91.1 uV from .noise. The test holds
+  each to 5 %.
+- The first OTA. The first stage's channel noise, 2 kT gamma (1 + gm3/gm1) beta/Cc with gamma = 2/3, beta = 0.757
+  and Cc = 1.35 pF, is 4.80e-9 V^2 by hand, and the .noise of the channel noise of M1 to M4 alone is 4.89e-9 V^2
+  (held to 0.7 to 1.4). The whole OTA reads 1.71e-8 V^2 from .noise, 3.6 times the first stage, because the second
+  stage and the nulling resistor add as much again above the loop's crossover. A hand figure of both stages,
+  which takes each device's noise current from the operating point, gives 1.51e-8 V^2 (held to 0.8 to 1.7). The
+  comparison of the whole OTA with the first-stage figure, which was the first form of this check, stays in the
+  test as a listed miss (tests/misses, noise_hand-2).
+
+At tt the sampled noise per side is thus 129 uV, of which the OTA is half the power. Referred to the differential
+input and folded into the band (OSR 128), 2 sig_n^2/128 = 2.6e-10 V^2 against a -6 dBFS tone of 0.125 V^2 gives a
+thermal SNR of 86.8 dB, and with the ideal loop's 85 dB of shaped quantisation noise an SNDR near 83 dB is expected.
+
+### 4.7 Records
+
+The following table gives the sndr records of the schematic, each with 8192 samples after 256 periods of
+start-up. The runs marked signoff are `signoff sim` of a scratch configuration that adds the sndr bench to
+signoff/sdm.toml with `minutes = 300`, at signoff's seed 1. The others are ngspice runs of copies of the deck
+that signoff wrote, with only the seed or the largest step changed, and benches/sndr_post.tcl on their folder
+(working tree of this section's commit, outside CI). The first ss_hot run at 10 ns ran its transient through, but
+its control script still read the period from a plot that the noise sizing had left behind, so it wrote no
+record. That bug is mended in the deck, and tests/sndr_deck.test and a square-wave copy of the signoff deck with
+its sizing lines read 9.542 dB on the mended script.
+
+| Run                    | Corner  | Largest step | Seed | sig_n (uV) | sndr_db | fft_gap_db | Core-minutes | Result                     |
+|------------------------|---------|--------------|------|------------|---------|------------|--------------|----------------------------|
+| signoff                | tt      | 2 ns         | 1    | 129.85     | 83.962  | 0.000      | 136.1        | sndr, fft_gap, sndr_stretch met |
+| copy                   | tt      | 2 ns         | 2    | 129.85     | 81.925  | 0.000      | 136.8        | ran                        |
+| copy                   | tt      | 2 ns         | 3    | 129.85     | 82.245  | 0.000      | 136.1        | ran                        |
+| copy                   | tt      | 2 ns         | 4    | 129.85     |         |            | 103.9        | stopped at 6316 us         |
+| copy                   | tt      | 2 ns         | 5    | 129.85     | 84.682  | 0.000      | 136.2        | ran                        |
+| signoff                | tt      | 10 ns        | 1    | 129.85     |         |            | 13.2         | stopped at 1542 us         |
+| signoff                | ss_hot  | 2 ns         | 1    | 143.34     | 81.114  | 0.000      | 133.5        | sndr, fft_gap, sndr_stretch met |
+| copy                   | ss_hot  | 10 ns        | 1    | 143.34     | 82.288  | 0.000      | 65.1         | ran                        |
+| signoff, first form    | ss_hot  | 10 ns        | 1    | 143.34     |         |            | 66.0         | ran, no record (see above) |
+| signoff                | ff_cold | 10 ns        | 1    | 100, fixed |         |            | under 1      | stopped at 22.0 us         |
+| signoff                | ff_cold | 2 ns         | 1    | 119.81     |         |            | 1.7          | stopped at 87.9 us         |
+| copy, trtol 1          | ff_cold | 2 ns         | 1    | 119.81     |         |            | over 130     | running when this was written, not stopped |
+
+The ff_cold run at 10 ns used the deck before its sources were sized, with a fixed 100 uV. The row for ff_cold thus
+has three recorded attempts and no record, and it stays unmet in signoff/pending. At tt four seeds give 81.9 to
+84.7 dB, a mean of 83.2 dB and a standard deviation of 1.3 dB, so one record's SNDR is known to about ±1.3 dB. The
+mean agrees with the hand estimate of section 4.6 (about 83 dB from 86.8 dB of thermal noise and 85 dB of shaped
+quantisation noise). At ss_hot the largest step of 10 ns gave 1.2 dB more than 2 ns on the same seed, which is
+within that spread. ngspice's fft gives the same SNDR as the Tcl code to the third decimal in every record, so
+fft_gap_db reads 0.000. The ss_hot record at 2 ns is the lowest figure, 9.1 dB above the row's 72 dB and
+1.1 dB above the 80 dB stretch goal.
+
+The following figure gives the spectrum of the tt record at seed 1, drawn by `tclsh model/spectrum.tcl` from the
+record of that signoff run and converted with `convert` (ImageMagick). The noise rises at 40 dB a decade above the
+band, as a second-order loop shapes it, and no harmonic of the 1 kHz tone stands above the noise in the band.
+
+![Spectrum of the tt record at seed 1](sdm2_spectrum_tt.png)
+
+### 4.8 CI budget
+
+The following table restates the CI budget of the architecture from measured figures. The first rows are two
+clean-clone CI runs of the last commit before this section was written, with an empty HOME: one pinned to 2 cores
+(`taskset -c 0,1 bash .ci/run`) and one on all 8 cores, of which one was shared with a scratch ngspice run. signoff
+printed each group's time, and the build and `make test` are the rest of the wall time. The sndr and ripple rows are
+projected from the cost per cycle of section 4.3 at the 2 ns step, 8448 periods a sndr record and 4352 a ripple
+record, and are not in CI today. ff_cold has no record, so its figure is the 10 ns cost of core_loop times 1.28,
+the ratio of the sndr deck at 2 ns to core_loop at 10 ns at tt.
+
+| Step                                                         | Runs | Core-minutes      | Wall, 2 cores | Wall, 8 cores |
+|--------------------------------------------------------------|------|-------------------|---------------|---------------|
+| Layouts, netlists, extractions and `make test`                |      |                   | 2 min 2 s     | 2 min 17 s    |
+| signoff drc, lvs, pex, lef and rebuilt                        | 3 cells drawn |          | 25 s          | 12 s          |
+| signoff spec: ota, ota1, ota2, comp and noise at 7 corners    | 5 benches |                   | 2 min 11 s    | 39 s          |
+| signoff faults                                               | 5 run |                  | 54 s          | 27 s          |
+| CI as it runs today                                          |      | 7.8 and 8.1 (user) | 5 min 32 s    | 3 min 35 s    |
+| sndr, tt ss_hot ff_cold, schematic, 2 ns (projected)         | 3    | 136 + 134 + 159   | 215 min       | 159 min       |
+| ripple, 4352 periods, tt ss_hot ff_cold (projected)          | 3    | 70 + 69 + 82      | 111 min       | 82 min        |
+| CI with sndr and ripple (projected)                          |      | about 660         | about 330 min | about 165 min |
+
+On the merged extractions, which signoff will simulate once sdm2_core is drawn, the long rows cost about 12 % more
+(section 4.3). On 8 cores the six records run side by side and CI lasts as long as the longest, the sndr record
+at ff_cold.
+
+The ripple record is 4096 periods after 256 of start-up. At 1.024 MHz its bins are 250 Hz wide, so the 1 kHz tone
+lies on bin 4, clear of the DC bins 0 and 1 and their leakage, the 2.5 kHz ripple lies on bin 10, and the band edge
+on bin 16. The Hann window spreads a tone over 3 bins, so bins 3 to 5 and 9 to 11 do not overlap. The shaped noise of
+an 83 dB record, spread over the 15 bins of the band at 1.5 bins of noise bandwidth, leaves about -95 dBFS in one
+bin, 35 dB under the row's -60 dBFS, which reads a spur at the limit within 0.02 dB. Half the record (2048 periods,
+500 Hz bins) would put the tone on bin 2, inside the DC leakage, although its noise margin of 32 dB would suffice,
+so 4096 periods is the shortest power-of-two record that serves.
+
+With the sndr and ripple benches in it, CI would take at least the longest single record, about 160 minutes on 8
+cores, and about 5.5 hours on 2. CI must end within 60 minutes on 8 cores, which
+needs a record under about 45 minutes of one core, 0.32 core-s a cycle, three times less than measured. The levers,
+in the order of their measured size, are the largest step (2.05 times from 2 to 10 ns on the same deck at ss_hot,
+once the stops of section 4.4 are understood), the transistor comparator (30 %) and the start-up cycles (3 % for 256 of 8448). No reduction was
+measured against SNDR here. The simulator options of the deck are `xtrtol=7`, the step, which section 4.7 compares
+at ss_hot, and `gmin=1e-10`, which was set while the stops were sought and is kept because it is small. Even at
+1e-10 S across each of the few junctions on a summing node, Cf1's charge leaks with a time constant of about 10 ms,
+a part in 1e4 a cycle against the part in 1e3 that the first OTA's finite gain already loses. Its
+effect on SNDR was not measured.
 
 ## 5. Sub-cells drawn
 
