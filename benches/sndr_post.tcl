@@ -18,17 +18,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set folder $env(SIGNOFF_DIR)
 
 # record and its clock
-set rows [pairs sndr_record.txt {time bit}]
-if {[llength $rows] != 8192} {
-    fail "sndr_record.txt holds [llength $rows] samples, not 8192"
-}
-set times [lmap row $rows {lindex $row 0}]
-set bits  [lmap row $rows {lindex $row 1}]
-foreach bit $bits {
-    if {$bit != 1 && $bit != -1} {
-        fail "sndr_record.txt: the sample $bit is not +1 or -1"
-    }
-}
+lassign [record [file join $folder sndr_record.txt]] times bits
 set period [expr {([lindex $times end] - [lindex $times 0])/8191.0}]
 if {$period <= 0} {
     fail "sndr_record.txt: the times do not rise"

@@ -81,3 +81,32 @@ proc table {name names {least 0}} {
     }
     return $rows
 }
+
+# Times and bits of an sndr record: a "time bit" table of 8192 rows, each
+# bit +1 or -1.
+proc record {path} {
+    set lines [lines $path]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time bit}} {
+        fail "$path: the header should read 'time bit'"
+    }
+    set times  {}
+    set bits   {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words time bit
+        if {[llength $words] != 2 || ![finite $time] || ![finite $bit]} {
+            fail "$path line $number: two finite numbers expected: '$line'"
+        }
+        if {$bit != 1 && $bit != -1} {
+            fail "$path line $number: the sample $bit is not +1 or -1"
+        }
+        lappend times $time
+        lappend bits  $bit
+    }
+    if {[llength $bits] != 8192} {
+        fail "$path holds [llength $bits] samples, not 8192"
+    }
+    return [list $times $bits]
+}

@@ -27,34 +27,8 @@ namespace eval plot {
 
 # FS is taken as given, and the time column is not checked against it.
 proc read_bits {path} {
-    set lines [lines $path]
-
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time bit}} {
-        fail "$path: the header should read 'time bit'"
-    }
-
-    set bits   {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        lassign $words time bit
-        if {[llength $words] == 2 && [sndr::finite $time] && [sndr::infinite $bit]} {
-            fail "$path:$number: the sample '$bit' is not finite"
-        }
-        if {[llength $words] != 2 || ![sndr::finite $time] || ![sndr::finite $bit]} {
-            fail "$path:$number: garbled line '[string trim $line]'"
-        }
-        if {$bit != 1 && $bit != -1} {
-            fail "$path:$number: the sample $bit is not +1 or -1"
-        }
-        lappend bits [expr {double($bit)}]
-    }
-
-    if {[llength $bits] != $sndr::points} {
-        fail "$path holds [llength $bits] samples, not $sndr::points"
-    }
-    return $bits
+    lassign [record $path] times bits
+    return [lmap bit $bits {expr {double($bit)}}]
 }
 
 # ---------------------------------------------------------------------------

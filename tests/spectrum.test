@@ -168,15 +168,15 @@ test spectrum-9 {a record of 8191 rows fails} -body {
 } -result {1 1}
 
 test spectrum-10 {a sample of 0.5 fails} -body {
-    fails [spoil half $bits 7 "1.0e-3 0.5"] {*:7: the sample 0.5 is not +1 or -1*}
+    fails [spoil half $bits 7 "1.0e-3 0.5"] {* line 7: the sample 0.5 is not +1 or -1*}
 } -result {1 1}
 
 test spectrum-11 {a non-finite sample fails} -body {
-    fails [spoil nan $bits 7 "1.0e-3 nan"] {*:7: the sample 'nan' is not finite*}
+    fails [spoil nan $bits 7 "1.0e-3 nan"] {* line 7: two finite numbers expected: '1.0e-3 nan'*}
 } -result {1 1}
 
 test spectrum-12 {a line of one word fails} -body {
-    fails [spoil garbled $bits 7 "1.0e-3"] {*:7: garbled line*}
+    fails [spoil garbled $bits 7 "1.0e-3"] {* line 7: two finite numbers expected: '1.0e-3'*}
 } -result {1 1}
 
 test spectrum-13 {a record under another header fails} -body {
