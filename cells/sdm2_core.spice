@@ -108,8 +108,8 @@ XCF2N4 S2P   X2N         cap_cmim     w=12.85u l=12.85u
 
 XOTA2  S2P   S2N   X2P   X2N   VCM   IB2   AVDD  AVSS  sdm2_ota2
 
-* comparator, clocked by PHI1
-XCOMP  X2P   X2N   PHI1  D     DB    AVDD  AVSS  sdm2_comp
+* comparator, clocked by PHI1, its preamplifier biased from the IBIAS diode
+XCOMP  X2P   X2N   PHI1  D     DB    IBIAS AVDD  AVSS  sdm2_comp
 
 * reference selection
 * RA connects VREFP to the P side in PHI2 when D is 1, RB when D is 0.

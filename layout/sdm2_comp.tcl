@@ -19,8 +19,10 @@ namespace eval comp {
     variable drain_c2    1250
     variable drain_gap   1500   ;# crossing tracks to the pair's buses
     variable input_step  2000   ;# input tracks to their crossing tracks
-    variable hop_inner   300    ;# where the inputs cross at the axis
+    variable hop_inner   300    ;# where the latch inputs cross at the axis
     variable hop_outer   900
+    variable tp_inner    700    ;# where INP and INN cross, clear of TP
+    variable tp_outer    1300
     variable n_gap       500    ;# least space between nmos blocks in a row
     variable drain       1240   ;# logic drain tracks from the column edge
     variable clear       700    ;# metal3 track to a block edge
@@ -28,6 +30,7 @@ namespace eval comp {
 
     # device groups, each drawn as one block
     variable groups {
+        preamp_tail preamp_pair preamp_load
         tail input latch_n latch_p reset_out reset_x
         drive_p drive_n nor_p nor_n buffer_p buffer_n
     }
@@ -75,17 +78,20 @@ proc comp::gate_x {pins w l nf} {
 # Draws every block; returns pins (nm), width, height and gate tap of each.
 proc comp::draw_blocks {} {
     set blocks {}
-    foreach group {tail input} {
+    foreach group {tail input preamp_pair} {
         if {[size $group m] % 2} {
             ota::fail "$group m [size $group m] must split into two mirrored halves"
         }
     }
-    set pins [tiles::pair comp_input -type nmos -w [size input w] -l [size input l] \
-                  -units [expr {[size input m] / 2}]]
-    dict set blocks input pins [ota::in_nm $pins]
+    foreach group {input preamp_pair} {
+        set pins [tiles::pair comp_$group -type nmos -w [size $group w] -l [size $group l] \
+                      -units [expr {[size $group m] / 2}]]
+        dict set blocks $group pins [ota::in_nm $pins]
+    }
 
     # tail in two mirrored halves
     foreach {group type} {
+        preamp_tail nmos preamp_load pmos
         tail nmos latch_n nmos latch_p pmos reset_out pmos reset_x pmos
         drive_p pmos drive_n nmos nor_p pmos nor_n nmos buffer_p pmos buffer_n nmos
     } {
@@ -152,6 +158,38 @@ proc comp::crossover {ya yb ys yt e c c2} {
     }
 }
 
+# Lines under a split pair from its GA tracks at -x and x, which the caller
+# draws, to the GB bus of the other half at x2 and -x2. Each track takes the
+# upper line y under its own half and the lower one under the other, and
+# the right one dips under the left at the axis, between -outer and inner.
+proc comp::gate_lines {left right x x2 y inner outer} {
+    variable line_pitch
+    set lower [expr {$y - $line_pitch}]
+    set dip   [expr {$lower - $line_pitch}]
+    ota::vias $x $y metal2 metal3
+    ota::vias $x2 $lower metal2 metal3
+    ota::paths metal3 300 $x2 $lower $x2 [ota::tap $right GB $x2]
+    ota::tap $left GB [expr {-$x2}]
+
+    # left track
+    ota::path metal2 300 [expr {-$x}] $y [expr {-$inner}] $y
+    ota::cut [expr {-$inner}] $y via2
+    ota::path metal3 300 [expr {-$inner}] $y [expr {-$inner}] $lower
+    ota::cut [expr {-$inner}] $lower via2
+    ota::path metal2 300 [expr {-$inner}] $lower $x2 $lower
+
+    # right track
+    ota::path metal2 300 $inner $y $x $y
+    ota::cut $inner $y via2
+    ota::path metal3 300 $inner $y $inner $dip
+    ota::cut $inner $dip via2
+    ota::path metal2 300 [expr {-$outer}] $dip $inner $dip
+    ota::cut [expr {-$outer}] $dip via2
+    ota::path metal3 300 [expr {-$outer}] $dip [expr {-$outer}] $lower
+    ota::cut [expr {-$outer}] $lower via2
+    ota::path metal2 300 [expr {-$x2}] $lower [expr {-$outer}] $lower
+}
+
 # Places BLOCK on both sides of the axis, the left copy mirrored, with the
 # right copy's lower left corner at x y. Returns the pins of both.
 proc comp::both {blocks block x y name} {
@@ -199,6 +237,8 @@ proc comp::draw_top {file} {
     variable input_step
     variable hop_inner
     variable hop_outer
+    variable tp_inner
+    variable tp_outer
     variable n_gap
     variable drain
     variable clear
@@ -272,9 +312,25 @@ proc comp::draw_top {file} {
     set x_s   [expr {$x_ln + $w(latch_n) - 600}]
     set x_tv  [expr {$input_outer + $clear}]
 
-    set right [expr {max($x_tv + 150, $logic_outer, $x_rx + $w(reset_x), $input_outer)}]
+    # preamplifier pair halves as the latch pair's, loads on the latch's
+    # gate tracks, tail on the axis
+    set preamp_outer [expr {$e_pair + $w(preamp_pair)}]
+    set x_pin        [expr {$e_pair + [ota::half $w(preamp_pair)]}]
+    set x_pin2       [expr {$x_pin + $input_step}]
+    set x_load       [expr {$x_in - $g(preamp_load)}]
+    set x_tail       [expr {-[ota::half $w(preamp_tail)]}]
+    set x_vbn        [expr {$x_tail + $g(preamp_tail)}]
+    if {$x_load < $n_gap / 2} {
+        ota::fail "preamplifier loads overlap at the axis"
+    }
+    if {$e_pair + 180 + 150 > -$x_tail - 360} {
+        ota::fail "preamplifier bulk ties miss the tail's ring"
+    }
 
-    # rows, bottom up, with the input crossing lines under the pair
+    set right [expr {max($x_tv + 150, $logic_outer, $x_rx + $w(reset_x), $input_outer,
+                         $preamp_outer, $x_pin2 + 150, $x_load + $w(preamp_load))}]
+
+    # rows, bottom up, with the latch's gate lines under its pair
     set y_pair  0
     set y_upper [expr {$y_pair - 500}]
     set y_lower [expr {$y_upper - $line_pitch}]
@@ -299,12 +355,18 @@ proc comp::draw_top {file} {
     set y_lp   [expr {$y_qb + $cross_gap + 100}]
     set top    [expr {$y_lp + $h_lp}]
 
+    # preamplifier rows under the latch's gate lines, top down: loads,
+    # pair, INP and INN crossing lines, tail
+    set y_load   [expr {$y_dip - 150 - $row_gap / 2 - $h(preamp_load)}]
+    set y_pre    [expr {$y_load - $row_gap - $h(preamp_pair)}]
+    set y_pupper [expr {$y_pre - 500}]
+    set y_pdip   [expr {$y_pupper - 2 * $line_pitch}]
+    set y_tail   [expr {$y_pdip - 150 - $row_gap / 2 - $h(preamp_tail)}]
+    set bottom   $y_tail
+
     # guard ring round everything
     set open_w [expr {2 * $right + 2 * $margin}]
-    set open_h [expr {$top - $y_pair + 2 * $margin}]
-    if {$y_dip - 150 < $y_pair - $margin + 100} {
-        ota::fail "input crossing lines do not fit under the pair"
-    }
+    set open_h [expr {$top - $bottom + 2 * $margin}]
     set ring [tiles::ring comp_ring -width [ota::um $open_w] -height [ota::um $open_h]]
     lassign [dict get $ring VSS] layer px1
     set inset [expr {[ota::nm $px1] + 500}]
@@ -313,11 +375,14 @@ proc comp::draw_top {file} {
     # placement
     load $cell
     set x_ring [expr {-$right - $margin - $inset}]
-    set y_ring [expr {$y_pair - $margin - $inset}]
+    set y_ring [expr {$bottom - $margin - $inset}]
     set edge_top    [expr {$y_ring + $ring_h}]
     set edge_bottom $y_ring
     set ring [ota::put comp_ring $x_ring $y_ring ring]
 
+    lassign [both $blocks preamp_pair $e_pair $y_pre  preamp_pair] ql qr
+    lassign [both $blocks preamp_load $x_load $y_load preamp_load] dl dr
+    set qt [ota::put comp_preamp_tail $x_tail $y_tail preamp_tail]
     lassign [both $blocks input   $e_pair $y_pair input]   il ir
     lassign [both $blocks tail    $x_t    $y_c    tail]    tl tr
     lassign [both $blocks latch_n $x_ln   $y_c    latch_n] nl nr
@@ -343,6 +408,57 @@ proc comp::draw_top {file} {
         }
     }
 
+    # ------------------------------------------------------------ preamplifier
+
+    # The pair's left half holds XM29, so INN enters on the left and PP
+    # leaves on the left, under the latch half that PP drives. PP is on the
+    # left DA and right DB, PN on the right DA and left DB.
+    set y_pp [expr {[pin_y $ql DB] + 3 * $line_pitch}]
+    crossover [pin_y $ql DA] [pin_y $ql DB] $y_pp [expr {$y_pp + 2 * $line_pitch}] \
+        $e_pair $drain_c $drain_c2
+
+    # INN and INP from the bottom edge, crossed under the pair
+    set x [expr {-$x_pin}]
+    ota::paths metal3 $signal $x [ota::tap $ql GA $x] $x [expr {$edge_bottom + 150}]
+    ota::tap $qr GA $x_pin
+    gate_lines $ql $qr $x_pin $x_pin2 $y_pupper $tp_inner $tp_outer
+
+    # bulk rings to the p+ ring and the tail's ring, shield between drains
+    # and input lines
+    lassign [dict get $ring VSS] layer vx1 vy1 vx2 vy2
+    lassign [dict get $qr B] layer bx1 by1 bx2
+    set y_shield [expr {$by1 + 180}]
+    set x [expr {$bx1 + 180}]
+    ota::paths metal1 300 $x $y_shield $x [expr {$y_tail + $h(preamp_tail) - 180}]
+    set x [expr {$bx2 - 180}]
+    ota::paths metal1 300 $x $y_shield $x [expr {$vy1 + 250}]
+    ota::vias [expr {$bx1 + 180}] $y_shield metal1 metal2
+    ota::vias [expr {$bx2 - 180}] $y_shield metal1 metal2
+    ota::path metal2 300 [expr {-$bx2 + 180}] $y_shield [expr {$bx2 - 180}] $y_shield
+
+    # TP: pair sources bridged in the gap, down the axis to the tail drain
+    set y_tp [pin_y $qr S]
+    ota::bridge $ql S $e_pair
+    ota::cut 0 $y_tp via2
+    ota::path metal3 $signal 0 $y_tp 0 [ota::tap $qt D 0]
+
+    # VBN: tail gate to the bottom edge
+    gate_tap $x_vbn [pin_y $qt G]
+    ota::path metal3 $signal $x_vbn [pin_y $qt G] $x_vbn [expr {$edge_bottom + 150}]
+
+    # AVSS: tail source, tail ring to the p+ ring
+    bulk_ties $qt S
+    lassign [dict get $qt B] layer tx1 ty1 tx2
+    ota::paths metal1 300 [expr {$tx2 - 180}] [expr {$ty1 + 180}] [expr {$tx2 - 180}] [expr {$vy1 + 250}]
+
+    # AVDD: load sources out to the n+ ring
+    lassign [dict get $ring VDD] layer wx1 wy1 wx2
+    set y_ls [pin_y $dr S]
+    bulk_ties $dl S
+    bulk_ties $dr S
+    ota::paths metal2 300 [expr {$x_load + $w(preamp_load) - 620}] $y_ls [expr {$wx2 - 250}] $y_ls
+    ota::vias [expr {$wx2 - 250}] $y_ls metal1 metal2
+
     # ------------------------------------------------------------ input pair
 
     # XP on the left DA and right DB, XN on the right DA and left DB. The
@@ -353,44 +469,33 @@ proc comp::draw_top {file} {
     crossover $y_da [pin_y $il DB] $y_xp [expr {$y_xp + 2 * $line_pitch}] \
         $e_pair $drain_c $drain_c2
 
-    # INP and INN from the bottom edge to the GA bus of their own half, and
-    # under the pair to the GB bus of the other. Crossing here and not
-    # between the halves keeps them away from XP and XN, where 0.1 fF of
-    # imbalance moves the offset by 0.2 to 0.8 mV. Each input takes the upper
-    # line under its own half and the lower one under the other, and INN
-    # dips under INP at the axis.
+    # PP and PN from the preamplifier's DA buses through the loads, which
+    # are diodes, to the GA bus of their own half, and under the pair to the
+    # GB bus of the other. Crossing here and not between the halves keeps
+    # them away from XP and XN, where 0.1 fF of imbalance moves the offset
+    # by 0.2 to 0.8 mV.
     set x [expr {-$x_in}]
-    ota::paths metal3 $signal $x [ota::tap $il GA $x] $x [expr {$edge_bottom + 150}]
+    ota::paths metal3 $signal $x [ota::tap $il GA $x] $x [ota::tap $ql DA $x]
     ota::tap $ir GA $x_in
-    ota::vias $x_in $y_upper metal2 metal3
-    ota::vias $x_in2 $y_lower metal2 metal3
-    ota::paths metal3 $signal $x_in2 $y_lower $x_in2 [ota::tap $ir GB $x_in2]
-    ota::tap $il GB [expr {-$x_in2}]
-    ota::path metal2 300 [expr {-$x_in}] $y_upper [expr {-$hop_inner}] $y_upper
-    ota::cut [expr {-$hop_inner}] $y_upper via2
-    ota::path metal3 300 [expr {-$hop_inner}] $y_upper [expr {-$hop_inner}] $y_lower
-    ota::cut [expr {-$hop_inner}] $y_lower via2
-    ota::path metal2 300 [expr {-$hop_inner}] $y_lower $x_in2 $y_lower
+    ota::tap $qr DA $x_in
+    # the gate and drain pads of each load are closer than the metal2 and
+    # metal3 spacing, so they are merged
+    foreach side {-1 1} load [list $dl $dr] {
+        set x [expr {$side * $x_in}]
+        gate_tap $x [pin_y $load G]
+        ota::tap $load D $x
+        ota::path metal2 380 $x [pin_y $load G] $x [pin_y $load D]
+        ota::path metal3 380 $x [pin_y $load G] $x [pin_y $load D]
+    }
+    gate_lines $il $ir $x_in $x_in2 $y_upper $hop_inner $hop_outer
 
-    ota::path metal2 300 $hop_inner $y_upper $x_in $y_upper
-    ota::cut $hop_inner $y_upper via2
-    ota::path metal3 300 $hop_inner $y_upper $hop_inner $y_dip
-    ota::cut $hop_inner $y_dip via2
-    ota::path metal2 300 [expr {-$hop_outer}] $y_dip $hop_inner $y_dip
-    ota::cut [expr {-$hop_outer}] $y_dip via2
-    ota::path metal3 300 [expr {-$hop_outer}] $y_dip [expr {-$hop_outer}] $y_lower
-    ota::cut [expr {-$hop_outer}] $y_lower via2
-    ota::path metal2 300 [expr {-$x_in2}] $y_lower [expr {-$hop_outer}] $y_lower
-
-    # bulk rings to the p+ ring, shield between drains and input lines
-    lassign [dict get $ring VSS] layer vx1 vy1 vx2 vy2
+    # bulk rings to the p+ ring's sides, shield between drains and gate lines
     lassign [dict get $ir B] layer bx1 by1 bx2
     set y_shield [expr {$by1 + 180}]
-    foreach x [list [expr {$bx1 + 180}] [expr {$bx2 - 180}]] {
-        ota::paths metal1 300 $x $y_shield $x [expr {$vy1 + 250}]
-        ota::vias $x $y_shield metal1 metal2
-    }
-    ota::path metal2 300 [expr {-$bx2 + 180}] $y_shield [expr {$bx2 - 180}] $y_shield
+    ota::vias [expr {$bx1 + 180}] $y_shield metal1 metal2
+    ota::vias [expr {$bx2 - 180}] $y_shield metal1 metal2
+    ota::path metal2 300 [expr {-$vx2 + 250}] $y_shield [expr {$vx2 - 250}] $y_shield
+    ota::vias [expr {$vx2 - 250}] $y_shield metal1 metal2
 
     # ------------------------------------------------------------ tail
 
@@ -444,7 +549,6 @@ proc comp::draw_top {file} {
     }
 
     # AVDD: latch and X reset sources
-    lassign [dict get $ring VDD] layer wx1 wy1 wx2
     set y_ps [pin_y $pr S]
     foreach {left right} [list $pl $pr $rxl $rxr] {
         bulk_ties $left S
@@ -574,7 +678,11 @@ proc comp::draw_top {file} {
 
     # inner nets, on their own metal
     set y_qm  [ota::half [expr {$y_qn + $y_link}]]
+    set y_pl [expr {$y_load - $row_gap / 2}]
     foreach {name layer x y} [list \
+            TP   metal3 0 [expr {$y_tail + $h(preamp_tail) + $row_gap / 4}] \
+            PP   metal3 [expr {-$x_in}] $y_pl \
+            PN   metal3 $x_in $y_pl \
             TAIL metal3 $x_tv [expr {$y_mid + 1500}] \
             XP   metal2 [expr {-$x_s}] $y_mid \
             XN   metal2 $x_s $y_mid \
@@ -591,9 +699,9 @@ proc comp::draw_top {file} {
 
     # ports, in the order of the schematic
     set index 0
-    foreach {name x edge} [list INP [expr {-$x_in}] $edge_bottom INN $x_in $edge_bottom \
+    foreach {name x edge} [list INP $x_pin $edge_bottom INN [expr {-$x_pin}] $edge_bottom \
                                 CK 0 $edge_top D [expr {-$xd(buffer)}] $edge_top \
-                                DB $xd(buffer) $edge_top] {
+                                DB $xd(buffer) $edge_top VBN $x_vbn $edge_bottom] {
         set y [expr {$edge == $edge_top ? $edge - 500 : $edge + 500}]
         ota::port_label $name metal3 [expr {$x - 150}] $edge [expr {$x + 150}] $y [incr index]
     }
@@ -613,19 +721,22 @@ proc comp::draw_top {file} {
 # sizes
 # ---------------------------------------------------------------------------
 
-# group     w     l     m   devices of cells/sdm2_comp.spice
+# group       w     l     m   devices of cells/sdm2_comp.spice
 comp::build {
-    tail       4     0.45  4   {XM0}
-    input      4     1     8   {XM1 XM2}
-    latch_n    4     1     2   {XM3 XM4}
-    latch_p    4     1     2   {XM5 XM6}
-    reset_out  1     0.4   1   {XM7 XM8}
-    reset_x    1     0.4   1   {XM9 XM10}
-    drive_p    1     0.4   1   {XM11 XM13}
-    drive_n    0.5   0.45  1   {XM12 XM14}
-    nor_p      2     0.4   1   {XM15 XM16 XM19 XM20}
-    nor_n      0.5   0.45  1   {XM17 XM18 XM21 XM22}
-    buffer_p   2     0.4   1   {XM23 XM25}
-    buffer_n   1     0.45  1   {XM24 XM26}
+    preamp_tail  1     4     1   {XM27}
+    preamp_pair  4     2     4   {XM28 XM29}
+    preamp_load  1     4     1   {XM30 XM31}
+    tail         4     0.45  4   {XM0}
+    input        4     1     4   {XM1 XM2}
+    latch_n      4     1     2   {XM3 XM4}
+    latch_p      4     1     2   {XM5 XM6}
+    reset_out    1     0.4   1   {XM7 XM8}
+    reset_x      1     0.4   1   {XM9 XM10}
+    drive_p      1     0.4   1   {XM11 XM13}
+    drive_n      0.5   0.45  1   {XM12 XM14}
+    nor_p        2     0.4   1   {XM15 XM16 XM19 XM20}
+    nor_n        0.5   0.45  1   {XM17 XM18 XM21 XM22}
+    buffer_p     2     0.4   1   {XM23 XM25}
+    buffer_n     1     0.45  1   {XM24 XM26}
 }
 quit -noprompt

@@ -48,7 +48,7 @@ test comp_table-1 {the committed table matches the schematic} -body {
 } -result ok
 
 test comp_table-2 {a length that differs from the schematic fails} -body {
-    check [edit input {input 4 0.5 8 {XM1 XM2}}]
+    check [edit input {input 4 0.5 4 {XM1 XM2}}]
 } -match glob -result {table group input has l 0.5, XM1 in *sdm2_comp.spice has l 1}
 
 test comp_table-3 {a count that differs from the schematic fails} -body {
@@ -82,5 +82,13 @@ test comp_table-9 {a count under one fails} -body {
 test comp_table-10 {a line of four fields fails} -body {
     check [edit drive_n {drive_n 0.5 0.45 1}]
 } -result {table line 'drive_n 0.5 0.45 1' is not: group w l m {devices}}
+
+test comp_table-11 {a preamplifier width that differs from the schematic fails} -body {
+    check [edit preamp_load {preamp_load 2 4 1 {XM30 XM31}}]
+} -match glob -result {table group preamp_load has w 2, XM30 in *sdm2_comp.spice has w 1}
+
+test comp_table-12 {a preamplifier pair count that differs from the schematic fails} -body {
+    check [edit preamp_pair {preamp_pair 4 2 8 {XM28 XM29}}]
+} -match glob -result {table group preamp_pair has m 8, XM28 in * has m 4}
 
 cleanupTests
