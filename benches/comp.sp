@@ -1,4 +1,4 @@
-* comp.sp -- decision time, offset, memory and current of sdm2_comp
+* comp.sp -- decision, offset, memory, current and kick of sdm2_comp
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -41,8 +41,11 @@ vdif  dif  dof  pwl(0 {-seq*vfs}
 +  {4.75*tclk} {-seq*vstep}    {4.75*tclk + 2n} {seq*vstep}
 +  {5.75*tclk} {seq*vstep}     {5.75*tclk + 2n} {-seq*vfs})
 
-* The second OTA's output in its hold phase, as a source resistance and the
-* load on each output, so that the latch's kickback is seen at the input.
+* The second OTA's output in its hold phase. 5 kOhm is near the 1/gm of its
+* second stage (7.1 kOhm at tt), its output resistance at the speed of a
+* kick, and 0.3 pF is the load of its bench. The common mode is held by
+* 2.5 kOhm to VCM and not by the slow CMFB, so a kick can read smaller here
+* than in the loop.
 einp  inp0 vcmn dif 0  0.5
 einn  inn0 vcmn dif 0 -0.5
 vvcm  vcmn 0 {vcm}
@@ -51,10 +54,16 @@ rsn   inn0 inn {rsrc}
 csp   inp  0   {csrc}
 csn   inn  0   {csrc}
 
+* preamplifier bias
+* The diode has a supply of its own, so i(vavdd) is the comparator's alone.
+vbias vbs  0   {vdd}
+ibias vbs  vbn 5u
+xmb   vbn  vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+
 * ---------------------------------------------------------------------------
 * comparator
 * ---------------------------------------------------------------------------
-xdut  inp inn ck d db avdd 0 sdm2_comp
+xdut  inp inn ck d db vbn avdd 0 sdm2_comp
 cd    d   0 {cload}
 cdb   db  0 {cload}
 
@@ -103,6 +112,6 @@ alterparam trip = $&found
 alterparam seq = 1
 reset
 tran 0.1n 6.9u 0 5n
-wrdata $outdir/comp_tran.txt v(ck) v(d) v(db) v(dif) i(vavdd)
+wrdata $outdir/comp_tran.txt v(ck) v(d) v(db) v(dif) i(vavdd) v(inp) v(inn)
 .endc
 .end

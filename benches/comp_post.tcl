@@ -14,11 +14,14 @@
 # the falling edge. An input within 10 mV of the trip point is small, one
 # more than 0.5 V from it is full scale. The decision time of a cycle is the
 # time from the rising edge until D and DB have both crossed 90 % of vdd (the
-# one rising) and 10 % (the one falling).
+# one rising) and 10 % (the one falling). The kick of a cycle is the largest
+# fall of the input common mode (v(inp) + v(inn))/2 below its value where CK
+# rises through 10 % of vdd, up to 50 ns after the cycle starts.
 
 set resolution 5e-5
 set small      0.01
 set large      0.5
+set window     50e-9
 
 # ---------------------------------------------------------------------------
 # reading
@@ -138,7 +141,7 @@ proc first_after {times start} {
 }
 
 proc sequence {trip} {
-    set rows [table comp_tran.txt {time v(ck) v(d) v(db) v(dif) i(vavdd)}]
+    set rows [table comp_tran.txt {time v(ck) v(d) v(db) v(dif) i(vavdd) v(inp) v(inn)}]
     if {[llength $rows] < 20} {
         fail "comp_tran.txt: [llength $rows] rows, at least 20 expected"
     }
@@ -151,6 +154,7 @@ proc sequence {trip} {
     }
     set rises [crossings $rows 1 [expr {$vdd/2}] rise]
     set falls [crossings $rows 1 [expr {$vdd/2}] fall]
+    set starts [crossings $rows 1 [expr {0.1*$vdd}] rise]
 
     # cycles
     set cycles {}
@@ -266,11 +270,40 @@ proc sequence {trip} {
         fail "comp_tran.txt: the mean AVDD current [format %.3g $current] A does not flow from the supply"
     }
 
+    # kick on the input common mode
+    set kick 0.0
+    foreach cycle $cycles {
+        set rise  [dict get $cycle rise]
+        set start {}
+        foreach t $starts {
+            if {$t <= $rise} {set start $t}
+        }
+        if {$start eq {}} {
+            fail "comp_tran.txt: CK does not pass 10 % of vdd before its rise at [format %.4g $rise] s"
+        }
+        set stop [expr {$rise + $::window}]
+        set before [common [value_at $rows 6 $start] [value_at $rows 7 $start]]
+        set lowest [common [value_at $rows 6 $stop] [value_at $rows 7 $stop]]
+        foreach row $rows {
+            set t [lindex $row 0]
+            if {$t > $stop} break
+            if {$t > $start} {
+                set lowest [expr {min($lowest, [common [lindex $row 6] [lindex $row 7]])}]
+            }
+        }
+        set kick [expr {max($kick, $before - $lowest)}]
+    }
+
     return [dict create \
         positive [tcl::mathfunc::max {*}[dict get $times 1]] \
         negative [tcl::mathfunc::max {*}[dict get $times 0]] \
         memory   $correct \
-        current  $current]
+        current  $current \
+        kick     $kick]
+}
+
+proc common {p n} {
+    return [expr {($p + $n)/2}]
 }
 
 # ---------------------------------------------------------------------------
@@ -292,3 +325,4 @@ puts [format "comp_tdec_neg_ns = %.3f" [expr {1e9*[dict get $figures negative]}]
 puts [format "comp_tdec_ns = %.3f" [expr {1e9*max([dict get $figures positive], [dict get $figures negative])}]]
 puts [format "comp_memory = %d" [dict get $figures memory]]
 puts [format "comp_iavdd_ua = %.4f" [expr {1e6*[dict get $figures current]}]]
+puts [format "comp_kick_mv = %.2f" [expr {1e3*[dict get $figures kick]}]]

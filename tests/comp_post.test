@@ -54,6 +54,14 @@ proc sequence {{t1 2} {t2 3} {t4 4} {t5 5}} {
         {-2 0 1e-9}]
 }
 
+# CYCLES with the kick of cycle k set to KICKS k, in V.
+proc kicked {cycles kicks} {
+    foreach cycle $cycles kick $kicks {
+        lappend result [lrange [concat $cycle $kick] 0 3]
+    }
+    return $result
+}
+
 proc case {name cycles {trip 0.25e-3} args} {
     set folder [file join $::work $name]
     file delete -force $folder
@@ -72,12 +80,12 @@ file mkdir $work
 # figures
 # ---------------------------------------------------------------------------
 
-test comp_post-1 {the base record gives its decision times, memory, offset and current} -body {
+test comp_post-1 {the base record gives its decision times, memory, offset, current and no kick} -body {
     set result [run [case base [sequence]]]
     list [dict get $result code] [figure $result comp_tdec_pos_ns] [figure $result comp_tdec_neg_ns] \
         [figure $result comp_tdec_ns] [figure $result comp_memory] [figure $result comp_iavdd_ua] \
-        [figure $result comp_offset_mv]
-} -result {0 5.000 4.000 5.000 1 1.0000 0.2472}
+        [figure $result comp_offset_mv] [figure $result comp_kick_mv]
+} -result {0 5.000 4.000 5.000 1 1.0000 0.2472 0.00}
 
 test comp_post-2 {a decision just past 200 ns reads 200.5 ns} -body {
     figure [run [case slow [sequence 2 3 200.5 5]]] comp_tdec_ns
@@ -123,6 +131,25 @@ test comp_post-9 {a current just past 10 uA reads 10.01 uA} -body {
     figure [run [case current [sequence] 0.25e-3 10.01e-6]] comp_iavdd_ua
 } -result 10.0100
 
+# Every cycle also rises by its kick when CK falls, which must not count.
+test comp_post-29 {a kick just past 56 mV reads 56.05 mV} -body {
+    set result [run [case kick [kicked [sequence] {0 0 0.05605 0 0 0 0}]]]
+    list [dict get $result code] [figure $result comp_kick_mv]
+} -result {0 56.05}
+
+test comp_post-30 {of two unequal kicks the larger is read, the larger one first} -body {
+    figure [run [case kick_first [kicked [sequence] {0 0.05 0 0 0.02 0 0}]]] comp_kick_mv
+} -result 50.00
+
+test comp_post-31 {of two unequal kicks the larger is read, the larger one last} -body {
+    figure [run [case kick_last [kicked [sequence] {0 0.02 0 0 0.05 0 0}]]] comp_kick_mv
+} -result 50.00
+
+test comp_post-32 {a kick in the first and in the last cycle is read} -body {
+    list [figure [run [case kick_start [kicked [sequence] {0.03 0 0 0 0 0 0}]]] comp_kick_mv] \
+         [figure [run [case kick_end [kicked [sequence] {0 0 0 0 0 0 0.03}]]] comp_kick_mv]
+} -result {30.00 30.00}
+
 # ---------------------------------------------------------------------------
 # records that must fail
 # ---------------------------------------------------------------------------
@@ -153,7 +180,7 @@ test comp_post-12 {a missing trip file fails} -body {
 test comp_post-13 {a garbled transient line fails} -body {
     set folder [case garbled [sequence]]
     set channel [open [file join $folder comp_tran.txt] a]
-    puts $channel "1e-5 3.3 three 0 0 0"
+    puts $channel "1e-5 3.3 three 0 0 0 1.65 1.65"
     close $channel
     fails $folder {*'three' is not a finite number*}
 } -result {1 1}
@@ -161,7 +188,7 @@ test comp_post-13 {a garbled transient line fails} -body {
 test comp_post-14 {a non-finite sample fails} -body {
     set folder [case nan [sequence]]
     set channel [open [file join $folder comp_tran.txt] a]
-    puts $channel "1e-5 3.3 nan 0 0 0"
+    puts $channel "1e-5 3.3 nan 0 0 0 1.65 1.65"
     close $channel
     fails $folder {*'nan' is not a finite number*}
 } -result {1 1}
@@ -169,7 +196,7 @@ test comp_post-14 {a non-finite sample fails} -body {
 test comp_post-28 {a hexadecimal sample fails} -body {
     set folder [case hex [sequence]]
     set channel [open [file join $folder comp_tran.txt] a]
-    puts $channel "1e-5 3.3 0x10 0 0 0"
+    puts $channel "1e-5 3.3 0x10 0 0 0 1.65 1.65"
     close $channel
     fails $folder {*'0x10' is not a finite number*}
 } -result {1 1}
@@ -183,6 +210,33 @@ test comp_post-15 {a transient under another header fails} -body {
     puts -nonewline $channel [string map {v(db) v(dbx)} $text]
     close $channel
     fails $folder {*the header should read*}
+} -result {1 1}
+
+test comp_post-33 {a transient without the v(inn) column fails} -body {
+    set folder [case no_inn [sequence]]
+    set path [file join $folder comp_tran.txt]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open $path w]
+    foreach line $lines {
+        puts $channel [join [lrange $line 0 end-1] " "]
+    }
+    close $channel
+    fails $folder {*comp_tran.txt: the header should read*}
+} -result {1 1}
+
+test comp_post-34 {a garbled v(inp) sample fails} -body {
+    set folder [case garbled_inp [sequence]]
+    set path [file join $folder comp_tran.txt]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    lset lines 5 [lreplace [lindex $lines 5] 6 6 1.6S]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    fails $folder {*comp_tran.txt line 6: '1.6S' is not a finite number*}
 } -result {1 1}
 
 test comp_post-16 {a search that is not monotonic fails} -body {

@@ -7,19 +7,24 @@
 # rises from 15 ns after each period start over 2 ns (its 50 % point is
 # 16 ns in), and falls from 493 ns over 2 ns. The input changes at 0.75 of
 # each period. D and DB ramp over 0.2 ns and cross 90 % or 10 % of vdd at the
-# cycle's decision time after CK's 50 % point.
+# cycle's decision time after CK's 50 % point. A cycle's kick pulls the input
+# common mode down from 15.5 ns to 17 ns into the period and lets it back by
+# 40 ns, and pushes it up by as much from 494 ns to 520 ns.
 
 namespace eval records {
     variable period 976.5625e-9
     variable vdd    3.3
+    variable vcm    1.65
 }
 
 # Writes comp_search.txt, comp_trip.txt and comp_tran.txt into FOLDER.
-# CYCLES is a list of {input decision delay}, inputs in V about the trip
-# point, delays in s. SEARCH is a list of {vid decision}.
+# CYCLES is a list of {input decision delay ?kick?}, inputs and kicks in V,
+# inputs about the trip point, delays in s. SEARCH is a list of {vid
+# decision}.
 proc records::write {folder cycles search trip {current 1e-6} {tripfile {}}} {
     variable period
     variable vdd
+    variable vcm
     file mkdir $folder
 
     set channel [open [file join $folder comp_search.txt] w]
@@ -41,13 +46,18 @@ proc records::write {folder cycles search trip {current 1e-6} {tripfile {}}} {
     set ck  [list 0 0]
     set dif [list 0 [expr {$trip + [lindex $cycles 0 0]}]]
     set d   [list 0 0]
+    set cm  [list 0 $vcm]
     set level 0
     set count [llength $cycles]
     for {set k 0} {$k < $count} {incr k} {
         set start [expr {$k*$period}]
         lappend ck [expr {$start + 15e-9}] 0 [expr {$start + 17e-9}] $vdd \
                    [expr {$start + 493e-9}] $vdd [expr {$start + 495e-9}] 0
-        lassign [lindex $cycles $k] input decision delay
+        lassign [lindex $cycles $k] input decision delay kick
+        if {$kick eq {}} {set kick 0}
+        lappend cm [expr {$start + 15.5e-9}] $vcm [expr {$start + 17e-9}] [expr {$vcm - $kick}] \
+                   [expr {$start + 40e-9}] $vcm [expr {$start + 494e-9}] $vcm \
+                   [expr {$start + 496e-9}] [expr {$vcm + $kick}] [expr {$start + 520e-9}] $vcm
         set target [expr {$decision ? $vdd : 0}]
         if {$target != $level} {
             set cross [expr {$start + 16e-9 + $delay}]
@@ -64,7 +74,7 @@ proc records::write {folder cycles search trip {current 1e-6} {tripfile {}}} {
     lappend ck $stop 0
 
     set times {}
-    foreach wave [list $ck $dif $d] {
+    foreach wave [list $ck $dif $d $cm] {
         foreach {t v} $wave {
             lappend times $t
         }
@@ -73,11 +83,13 @@ proc records::write {folder cycles search trip {current 1e-6} {tripfile {}}} {
     set times [lsort -real -unique $times]
 
     set channel [open [file join $folder comp_tran.txt] w]
-    puts $channel "time v(ck) v(d) v(db) v(dif) i(vavdd)"
+    puts $channel "time v(ck) v(d) v(db) v(dif) i(vavdd) v(inp) v(inn)"
     foreach t $times {
         set vd [at $d $t]
-        puts $channel [format "%.15g %.15g %.15g %.15g %.15g %.15g" $t [at $ck $t] $vd \
-            [expr {$vdd - $vd}] [at $dif $t] [expr {-$current}]]
+        set vdif [at $dif $t]
+        set vc [at $cm $t]
+        puts $channel [format "%.15g %.15g %.15g %.15g %.15g %.15g %.15g %.15g" $t [at $ck $t] $vd \
+            [expr {$vdd - $vd}] $vdif [expr {-$current}] [expr {$vc + $vdif/2}] [expr {$vc - $vdif/2}]]
     }
     close $channel
 }
