@@ -14,9 +14,12 @@
 # the falling edge. An input within 10 mV of the trip point is small, one
 # more than 0.5 V from it is full scale. The decision time of a cycle is the
 # time from the rising edge until D and DB have both crossed 90 % of vdd (the
-# one rising) and 10 % (the one falling). The kick of a cycle is the largest
-# fall of the input common mode (v(inp) + v(inn))/2 below its value where CK
-# rises through 10 % of vdd, up to 50 ns after the cycle starts.
+# one rising) and 10 % (the one falling). A wrong decision of any input reads
+# memory 0. A small cycle that is wrong, or that repeats a wrong decision and
+# so leaves D where it was, counts as the whole phase. The kick of a cycle is
+# the largest fall of the input common mode (v(inp) + v(inn))/2 below its
+# value where CK rises through 10 % of vdd, up to 50 ns after the cycle
+# starts.
 
 set resolution 5e-5
 set small      0.01
@@ -204,8 +207,8 @@ proc sequence {trip} {
             } elseif {$previous_decision eq $decision && !$previous_wrong} {
                 fail "comp_tran.txt: the cycle at [format %.4g $rise] s repeats the decision before it, so it gives no decision time"
             } elseif {$previous_decision eq $decision} {
-                puts stderr "comp_post: the cycle at [format %.4g $rise] s follows a wrong decision and gives no decision time"
-                set delay {}
+                puts stderr "comp_post: the cycle at [format %.4g $rise] s repeats a wrong decision and counts as the whole phase"
+                set delay [expr {$fall - $rise}]
             } else {
                 if {$decision == 1} {
                     set d_edge [first_after $d_up $rise]
@@ -219,17 +222,18 @@ proc sequence {trip} {
                 }
                 set delay [expr {max($d_edge, $b_edge) - $rise}]
             }
-            if {$delay ne {}} {
-                dict lappend times $sign $delay
-            }
+            dict lappend times $sign $delay
             if {$previous_input ne {} && abs($previous_input) >= $::large
                     && ($previous_input > 0) != $sign} {
                 dict set after $sign 1
             }
         } elseif {abs($input) < $::large} {
             fail "comp_tran.txt: an input of [format %.3g $input] V is neither small nor full scale"
+        } elseif {$decision ne $sign} {
+            set correct 0
+            puts stderr "comp_post: a full-scale input of [format %.3g $input] V decided '$decision'"
         }
-        set previous_wrong    [expr {abs($input) <= $::small && $decision ne $sign}]
+        set previous_wrong    [expr {$decision ne $sign}]
         set previous_decision $decision
         set previous_input    $input
     }

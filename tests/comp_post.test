@@ -293,6 +293,24 @@ test comp_post-24 {a small first cycle whose outputs never move fails} -body {
     fails [case unsettled $cycles] {*do not settle*}
 } -result {1 1}
 
+# A latch without its reset stayed at 0 through the whole sequence at
+# sf_cold, full scale included.
+test comp_post-35 {a sequence stuck at 0 reads memory 0 and the whole phase for both signs} -body {
+    set cycles [lmap cycle [sequence] {list [lindex $cycle 0] 0 0}]
+    set result [run [case stuck $cycles]]
+    list [dict get $result code] [figure $result comp_memory] [figure $result comp_tdec_pos_ns] \
+        [figure $result comp_tdec_neg_ns]
+} -result {0 0 478.000 478.000}
+
+test comp_post-36 {a wrong full-scale decision reads memory 0 and the repeat after it the whole phase} -body {
+    set cycles [sequence]
+    lset cycles 3 {2 0 0}
+    lset cycles 4 {-1e-3 0 0}
+    set result [run [case wrong_full_scale $cycles]]
+    list [dict get $result code] [figure $result comp_memory] [figure $result comp_tdec_neg_ns] \
+        [figure $result comp_tdec_pos_ns]
+} -result {0 0 478.000 5.000}
+
 test comp_post-27 {a decision later than the phase reads as a wrong one} -body {
     set result [run [case late [sequence 2 3 490 5]]]
     list [dict get $result code] [figure $result comp_memory] [figure $result comp_tdec_neg_ns]
