@@ -9,7 +9,7 @@ The following table holds every failing case that a review of the design has fou
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
 the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
 the comparator and the logic models were built (C1 to C12), and those found when the loop was first closed on
-its schematic (L1 to L7). Severity is high where
+its schematic (L1 to L9). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
 not built yet names the part that it waits for, and its rows stand in signoff/pending.
@@ -254,10 +254,10 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        stands for the second OTA's output, so the second integrator's output is disturbed while the
        comparator evaluates
      - low
-     - None yet. The charge on Cf2 is kept, because its summing node has no path during PHI1, and the OTA
-       restores its output before PHI2. The bench's source model is an estimate until sdm2_core exists
-     - comp_memory row (1 mV decides correctly right after full scale). The loop's response waits for the sndr
-       bench on sdm2_core
+     - The comparator has a preamplifier (row L8). The bench's source model read 269 mV of kick for the earlier
+       comparator against 0.52 to 0.56 V in the loop, so it showed about half of it. It reads 50 to 61 mV for the
+       preamplified comparator (comp_kick_mv), within the loop's 37 to 79 mV
+     - comp_memory row, comp_kick_mv printed at every corner, and the loop bench (row L8)
    * - C6
      - A post script that refused a repeated decision gave no value for the fault comp_reset_removed, so the
        fault could not show as caught by the memory row
@@ -329,9 +329,12 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        to five times the architecture's probe, so one 8192-cycle record takes about 107 core-minutes at tt, more
        than a signoff run may take. With a largest step of 50 or 100 ns it stopped with "Timestep too small"
      - high
-     - None yet. The sndr, fft_gap and sndr_stretch rows stay in signoff/pending with their schematic items.
-       With the noise sources and the 2 ns step of row L7 the cost is 0.97 core-s a cycle at tt
-     - The cost table in the sdm2 design note, section 4.3
+     - None found. With the preamplified comparator the loop costs 0.672 core-s a cycle at 10 ns and 0.529 at 50 ns at
+       tt on the schematic, 0.414 with KLU, and 0.355 to 0.379 with pulse phases in place of the XSPICE logic, which
+       would change the architecture's logic models. The whole record at ff_hot_bcs took 0.463 at 50 ns. No form
+       reached 0.3 and every form at 50 ns still stops (row L7), so the sndr, fft_gap and sndr_stretch rows stay in
+       signoff/pending. The merged extractions were not measured with the new comparator
+     - The cost tables in the sdm2 design note, sections 4.3 and 4.3.1
    * - L4
      - tests/core_loop.test checks the loop only at tt with a DC input, over 50 periods, against a bound of 0.16
        of full scale, so it catches a dead or inverted loop but not a loss of a few dB
@@ -348,21 +351,36 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - The runs at ss_hot outside CI (sdm2 design note, section 4.2), and the fault ota1_tail_eighth in CI
    * - L6
      - When PHI1 rises the comparator's input pair kicks back onto the second OTA's outputs: their common mode drops
-       by 0.55 V for about 40 ns and the differential moves by 40 to 60 mV during the decision. In the loop this
-       drives the transient into a Newton failure at any largest step above 10 ns, and it may turn a small input's
-       decision
+       by 0.41 to 0.56 V, and when PHI1 falls it rises as much, with differential steps of up to 102 mV
      - high
-     - None yet. A preamplifier or another isolation of the latch from the second OTA is the next revision of
-       sdm2_comp. The comp bench's 5 kOhm source model did not show the size of the effect. A scratch preamplifier
-       let one run through at 50 ns steps but stopped at 10 ns, so the stops have a second cause (row L7)
-     - The bisection at tt recorded in the sdm2 design note, section 4.4. The comp bench does not cover it
+     - sdm2_comp has a preamplifier in front of the latch (sdm2 design note, section 4.9). The common-mode steps fell
+       to 27 to 56 mV at PHI1 rising and 47 to 71 mV at PHI1 falling at tt, ss at 125 C and ss at -40 C, and the
+       differential steps to 11 mV at most. It did not remove the stops (row L7)
+     - The kick table of the sdm2 design note, section 4.9 (scratch runs at three corners), comp_kick_mv of the comp
+       bench at seven corners, and row ota2_sum_excursion (row L8)
    * - L7
-     - The loop's transient stops with "Timestep too small" at phase edges far more often at -40 C than at 27 C
-       or 125 C: at ff_cold within 3 to 250 us in 20 of 24 scratch variants, and tt at -40 C after 17 us, while
-       tt and ss_hot ran 1 ms at 10 ns. No simulator option, added node capacitance, slower edge, input buffer
-       or change of the noise sources cured it, and the place of a stop moves with any change
+     - The loop's transient stops with "Timestep too small", most often at ff_cold. A Newton iteration that does
+       not converge diverges to node voltages of 1e5 to 1e10 V, the PSP model takes the square root of a negative
+       number there, and ngspice starts every retry from that NaN, because it does not put the last accepted
+       solution back after a failed step. The sparse solve makes no NaN or inf
      - high
-     - None found. The sndr deck steps at 2 ns at most, which ran 300 us at ff_cold in a scratch run but
-       stopped the full ff_cold record at 87.9 us. The ff_cold items of the sndr, fft_gap and sndr_stretch rows
-       stay unmet in signoff/pending
-     - The table of runs in the sdm2 design note, section 4.4, and the records of section 4.7
+     - None found that a bench can use: the cure lies in ngspice (restore the last solution before a retry, which
+       a test copy showed to run through) or in the model's limiting. Three attempts are recorded: the preamplified
+       comparator, pivrel 0.1 at 50 ns (one whole record of seven, ff_hot_bcs at 79.011 dB) and pivrel 0.1 at
+       10 ns (ff_cold stopped at 26.4 us). The sndr deck keeps its 2 ns step, and the sndr, fft_gap and
+       sndr_stretch rows stay in signoff/pending
+     - tests/stops.test with three decks that stop (listed misses stops-1 to stops-3), the mechanism and the table
+       of stops per 1000 periods in the sdm2 design note, sections 4.4.1 and 4.4.2
+   * - L8
+     - The second OTA's summing nodes left the VCM +- 0.3 V that its benches verify every period (0.45 to 0.55 V
+       below VCM), and no check of the loop held them there
+     - high
+     - The preamplified comparator, and the project row ota2_sum_excursion (at most 300 mV) on a loop bench at every
+       corner. It reads 166 to 178 mV on the extractions of the OTAs and the comparator
+     - Row ota2_sum_excursion at seven corners in CI (benches/loop.sp), and tests/loop_post.test
+   * - L9
+     - The sdm2 design note gave the kickback's recovery as about 40 ns. The common mode takes 134 to 333 ns to come
+       within 5 mV with the earlier comparator, out of a 478 ns phase
+     - low
+     - The design note states the measured recovery (sections 4.4 and 4.9)
+     - The kick table of the sdm2 design note, section 4.9

@@ -11,8 +11,10 @@ is layout/sdm2_ota2.tcl.
 The second integrator's load is lighter than the first's. Cs2 = 0.5 pF and Cf2 = 1 pF, with 0.1 pF at each summing
 node, and each output drives 0.1 pF of wiring and the comparator's input. In phase 1 Cs2 samples the first
 integrator's output and is off this OTA's summing node, and in phase 2 it is on it. The comparator evaluates in
-phase 1 and is reset in phase 2, and its extracted input capacitance is 0.18 pF and 0.06 pF in those states (sdm2_comp
-report, section 3). The bench therefore loads each output with 0.3 pF in phase 1 and 0.2 pF in phase 2. With this
+phase 1 and is reset in phase 2. The comparator of the time these loads were set had an extracted input
+capacitance of 0.18 pF and 0.06 pF in those states, and the bench therefore loads each output with 0.3 pF in phase 1
+and 0.2 pF in phase 2. The comparator now has a preamplifier whose input is 0.076 pF in both states (sdm2_comp report,
+section 3), so these loads are larger than the loop's, and the bench was not changed. With this
 lighter load the OTA runs at about half the current of sdm2_ota1. The mirror keeps the bias branch at 5 uA and halves every other branch, the
 input pair and the second stage have half the units, and the Miller capacitors are 25 × 25 um with 1/40 nulling
 resistors. The unit sizes and current densities are those of sdm2_ota1, so the saturation margins are the same.
@@ -72,8 +74,8 @@ input capacitance as load (section 1), by the CI run of commit b3df736, and the 
 
 The rows ota2_gain (at least 60 dB) and ota2_pm (at least 60 degrees), and the project rows ota2_pm_cm_edges,
 ota2_cmfb_pm, ota2_cm, ota2_sat and ota2_tail_sat, are met at every corner. Phase 2, with Cs2 on the summing node,
-gives the smaller margin at five corners. At fs_hot and ss_hot_bcs phase 1 gives it, because the comparator's input
-is largest while it evaluates.
+gives the smaller margin at five corners. At fs_hot and ss_hot_bcs phase 1 gives it, because the bench's phase 1
+load is the larger.
 
 The other crossings of the specification's ranges were run once outside CI, as for the first OTA (commit a7366d4),
 and the phase margins again with the comparator's load (`signoff sim` of the ota and ota2 benches on a scratch
