@@ -366,7 +366,7 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - high
      - None found that a bench can use: the cure lies in ngspice (restore the last solution before a retry, which
        a test copy showed to run through) or in the model's limiting. Three attempts are recorded: the preamplified
-       comparator, pivrel 0.1 at 50 ns (one whole record of seven, ff_hot_bcs at 79.011 dB) and pivrel 0.1 at
+       comparator, pivrel 0.1 at 50 ns (two whole records of seven, tt at seed 2 at 82.515 dB and ff_hot_bcs at 79.011 dB) and pivrel 0.1 at
        10 ns (ff_cold stopped at 26.4 us). The sndr deck keeps its 2 ns step, and the sndr, fft_gap and
        sndr_stretch rows stay in signoff/pending
      - tests/stops.test with three decks that stop (listed misses stops-1 to stops-3), the mechanism and the table

@@ -265,22 +265,71 @@ Of the cost of a step, 85 to 87 % is device evaluation, at 4.1 Newton iterations
 which 868 are internal nodes of the PSP devices (gate resistance and bulk network of the hv model card). By block,
 the OTAs take about 45 % of the device evaluation, the comparator 26 % and the switches, gating and bias 29 %.
 
+#### 4.3.1 With the preamplified comparator
+
+The following table gives the cost of the loop with the preamplified comparator (section 4.9), on the schematic at
+tt. Each figure is the difference of the CPU time of a 150-period and a 50-period run divided by 100, and the steps
+a cycle come from ngspice's `rusage` counts in the same way. The runs are copies of the sndr deck that signoff wrote,
+with the noise sources set to 130 uV in place of the sizing lines, one core each on a machine that also ran other
+work (scratch runs, working tree of this section's commit). "Pulse phases" replaces the XSPICE logic and its bridges
+by six pulse sources with 2 ns edges at the logic's times, and "noise step at 10 ns" moves the step of the trrandom
+sources from the middle of the CLK edge to 10 ns after it.
+
+| Logic    | Noise step        | Solver       | Largest step | Core-s per cycle | Steps per cycle |
+|----------|-------------------|--------------|--------------|------------------|-----------------|
+| XSPICE   | mid CLK edge      | default      | 10 ns        | 0.672            | 249             |
+| XSPICE   | mid CLK edge      | default      | 50 ns        | 0.529            | 185             |
+| XSPICE   | 10 ns after CLK   | KLU          | 50 ns        | 0.414            | 189             |
+| pulse    | at the CLK edge   | default      | 10 ns        | 0.493            | 259             |
+| pulse    | at the CLK edge   | default      | 50 ns        | 0.407            | 194             |
+| pulse    | 10 ns after CLK   | default      | 50 ns        | 0.379            | 171             |
+| pulse    | 10 ns after CLK   | KLU          | 50 ns        | 0.355            | 171             |
+
+The following table gives the cost per corner of the XSPICE form at 50 ns with pivrel 0.1, the form of the records
+of section 4.4.2. The first rows are 300-period runs with fixed sources, whose CPU time is divided by 300 (start-up
+included), and the last rows are whole records of 8448 periods with their noise sizing.
+
+| Run                      | Corner          | Core-s per cycle | Steps per cycle |
+|--------------------------|-----------------|------------------|-----------------|
+| 300 periods              | tt              | 0.435            | not counted     |
+| 300 periods              | ss_hot          | 0.412            | not counted     |
+| 300 periods              | ff_cold         | 0.479            | not counted     |
+| 300 periods              | tt at -40 C     | 0.470            | not counted     |
+| whole record, seed 2     | tt              | 0.491            | 185             |
+| whole record, seed 1     | ff_hot_bcs      | 0.463            | 177             |
+
+The two whole records of section 4.4.2 (50 ns, pivrel 0.1, with their noise sizing) took 0.463 core-s a cycle at
+177 steps a cycle at ff_hot_bcs and 0.491 at 185 steps at tt with seed 2. The preamplifier and the smaller latch pair cost more steps at 10 ns than the earlier
+comparator did (249 against 220 a cycle). At 50 ns about 135 of the 185 steps a cycle fall in the 30 ns after the
+two CLK edges. Where the noise step and the pulse edges met at the same instant, their breakpoints differed by
+0.01 to 0.04 fs, and ngspice restarted its step at a tenth of that gap and doubled it about 25 times, which is about
+30 steps a cycle. Moving the noise step away from the edges removed them in the pulse form, and gained nothing in
+the XSPICE form, whose noise step sits between breakpoints already. The XSPICE logic costs 10 % more steps and 14 %
+more core-seconds than pulse phases, because each of its 1 ps gate delays adds a breakpoint after every phase edge.
+
+No lever reached the 0.3 core-s a cycle that the architecture's CI budget assumes, and none was kept: the cheapest
+forms were measured on runs that were not whole records, no SNDR comparison was made on them, and every form at
+50 ns still stops (section 4.4.2). The merged extractions were not measured with this comparator. Pulse phases would
+also change the architecture's logic models of the long benches, which takes a review of its own.
+
 ### 4.4 Stops of the transient
 
 The transient of the loop stops now and then with "Timestep too small", Newton failing even at a step of 1e-20 s,
-almost always with "cause unrecorded". At a largest step of 50 or 100 ns it stopped between 0.5 and 19 us, at 10 ns
+almost always with "cause unrecorded". Section 4.4.1 gives the mechanism, which was found with the comparator as it
+was before its preamplifier (section 4.9). Section 4.4.2 gives the stops with the preamplified comparator, and no
+cure was found that the project can apply.
+
+With the earlier comparator, at a largest step of 50 or 100 ns the loop stopped between 0.5 and 19 us, at 10 ns
 the sndr deck at tt stopped at 1.542 ms (in its noise-sized form, 13 minutes into a record), and at ff_cold at 10 ns
 it stopped within 3 to 250 us in 20 of the 24 variants of the table below. Each of the eight stops whose time was set against the clock (seven at ff_cold and the tt record) fell in the
 ramp of a phase edge: PHI1 rising (16 ns after CLK rises), PHI1 falling (8 ns after CLK falls) or PHI2 rising (17 ns
 after CLK falls).
 
 An earlier bisection at tt with largest steps of 20 and 50 ns (scratch decks, 50 periods) placed the stops 48 to 53 ns
-after a rising CLK edge and found that the comparator's input pair kicks back onto the second OTA's outputs when PHI1
-rises: their common mode drops by 0.55 V within 1 ns and takes about 40 ns to recover, and the differential moves by
-40 to 60 mV during the decision. The loop ran through at 20 or 50 ns with the comparator behind ideal unity buffers,
-with a behavioural comparator, or with a behavioural second OTA. The kickback is a weakness of the comparator as
-drawn and stays on the review table (row L6). It is not the cause of the stops at ff_cold, though, where the loop
-with the comparator behind ideal buffers stopped at 79 us.
+after a rising CLK edge and found the comparator's kickback onto the second OTA's outputs. This note first gave its
+recovery as about 40 ns, which is wrong: the output common mode takes 134 to 333 ns to come back within 5 mV
+(section 4.9). The loop ran through at 20 or 50 ns with the comparator behind ideal unity buffers,
+with a behavioural comparator, or with a behavioural second OTA.
 
 The following table gives the runs of the sndr deck at ff_cold made for this section (one-core runs of scratch
 copies of the deck that signoff wrote, to 200, 300 or 600 us, largest step 10 ns unless the variant says
@@ -316,13 +365,90 @@ otherwise, working tree of this section's commit). A run that reached its end is
 | tt at -40 C with rshunt 1e9, with gmin 1e-8                                    | ran 300, ran 300 |
 | tt at -40 C with abstol 1e-9 and vntol 1e-4, with reltol 1e-2                  | 80.6, 52.7 |
 
-The stops follow the temperature. At 27 C the deck ran 1 ms at tt and at ss_hot (125 C) with and without the
+The stops followed the temperature. At 27 C the deck ran 1 ms at tt and at ss_hot (125 C) with and without the
 comparator's extracted capacitance, and 300 us at ff and 3.6 V, while tt at -40 C stopped after 17 us. Where a
-variant ran, the same change failed at the other corner or at another time, so no option and no added capacitance is
-a cure, and the place of a stop moves with any change of the circuit. The cause was not found. The sndr deck
-therefore runs at a largest step of 2 ns, which ran 300 us at ff_cold and costs 2.05 times the 10 ns step on the
-same deck at ss_hot (section 4.3). A smaller step is not a simulator option that can move SNDR against the design, but it does not remove the
-stops either. Section 4.7 gives what the full records did.
+variant ran, the same change failed at the other corner or at another time, and the place of a stop moved with any
+change of the circuit. The sndr deck therefore runs at a largest step of 2 ns, which ran 300 us at ff_cold and costs
+2.05 times the 10 ns step on the same deck at ss_hot (section 4.3). It does not remove the stops either. Section 4.7
+gives what the full records did.
+
+#### 4.4.1 Mechanism
+
+The mechanism was found on three decks that stop in the same place in every run, with the earlier comparator:
+the sndr deck at tt and -40 C (136.246 us) and at ff_cold (127.947 us), both at a 10 ns largest step, and the loop
+of core_loop.sp at tt with a scratch preamplifier and a latch pair of m = 2, which stopped at 70.2 ns. Each of the
+first two costs about 90 core-seconds and the third about 2. The ngspice binary and libngspice are stripped, so the
+evidence comes from a library loaded with LD_PRELOAD that traps the floating-point exceptions (invalid operation,
+overflow, division by zero) and names the object, offset and device of each, from gdb breakpoints in the PSP
+model's compiled code, and from reading ngspice's source (DCtran in dctran.c, NIiter in niiter.c, NIconvTest in
+niconv.c, OSDIload in osdiload.c). The following was seen.
+
+- In each stop, a Newton iteration of one time step does not converge. It oscillates for 24 to 94 iterations
+  (NIiter allows at least 100 in a transient, whatever itl4 says) and then diverges to node voltages of 1e5 to
+  1e10 V. The largest values sit on the PSP model's internal bulk nodes. At tt and -40 C this happened in the step to
+  136.2468 us (0.379 ns), in the comparator's reset device XM10, and at ff_cold in the step to 127.9473 us
+  (0.445 ns), in XM2 of the first OTA.
+- At that iterate the PSP model takes the square root of a negative number. On the 2-second deck the call is the
+  junction model's SRH term, sqrt(1 - 2 psi*/(Vbi - Vj)), in the reference switch XR2PAP, with the ratio at
+  1 + 4e-7 because Vj was computed from a junction voltage near 1e5 V. This is the first non-finite quantity: no
+  overflow, division by zero or invalid operation occurs in the transient before it, and none occurs in the sparse
+  LU solve. The pivots read at the factorisation during the oscillation are the same as in healthy steps.
+- ngspice does not put the last accepted solution back after a failed step. DCtran cuts the step by 8 and calls
+  NIiter again, which loads the devices at the last iterate, and the OSDI models read that iterate (prev_solve is
+  CKTrhsOld) with no predictor. Every retry therefore starts from NaN, down to a step of 1e-20 s, and the run stops.
+  NIconvTest returns on the NaN before it records a node, which is why the log says "cause unrecorded", and the
+  node that ngspice names ("node d is nan") is only the first in its order.
+- A copy of the run in which the shim put the last accepted solution back after each failed step ran through on
+  both 10 ns decks (with 2 restores at tt and -40 C and 1 at ff_cold) and on the tt deck at 27 C with a 25 ns
+  largest step, which otherwise stops at 7.377 us and needed 30 restores. That copy alters the simulator and is a
+  test of the mechanism, not a cure that a bench can use.
+
+The cure therefore lies in the simulator: a failed Newton iteration must not leave its iterate as the start of the
+retry, or the model must limit its junction voltages. Neither is in the project's reach, because signoff runs the
+installed ngspice. The options of the deck only move the place where Newton diverges. On the two 10 ns decks
+`option pivrel=0.1` and `option pivtol=1e-10` ran through, `option gmin=1e-9` ran through at tt and -40 C and stopped at
+ff_cold at 149.9 us, and KLU, set just before the transient, stopped at 62.5 and 84.0 us. tests/stops.test keeps
+the two decks and one of the preamplified comparator (section 4.4.2) in tests/cases/stops. It expects each to run
+to 250 us, and its cases are listed misses in tests/misses until the stops are cured.
+
+#### 4.4.2 Stops with the preamplified comparator
+
+The comparator's preamplifier (section 4.9) removed the kickback, but not the stops. The following table gives the
+runs of the sndr deck with it (scratch copies of the deck that signoff wrote for the schematic, one core each,
+working tree of this section's commit) and the stops per 1000 periods, counted from the start of the transient. The
+crossings ss_cold_wcs (ss, -40 C, 3.0 V, wcs passives) and ff_hot_bcs (ff, 125 C, 3.0 V, bcs passives) were added
+to a scratch configuration for these runs.
+
+| Deck form                                        | Corner      | Seed | Largest step | Result                          | Periods run | Stops per 1000 periods |
+|--------------------------------------------------|-------------|------|--------------|---------------------------------|-------------|------------------------|
+| sndr record, pivrel 0.1                          | tt          | 1    | 50 ns        | stopped at 1911.14 us           | 1957        | 0.51                   |
+| sndr record, pivrel 0.1                          | tt          | 2    | 50 ns        | whole record, sndr_db 82.515    | 8448        | 0                      |
+| sndr record, pivrel 0.1                          | tt          | 3    | 50 ns        | stopped at 951.18 us            | 974         | 1.0                    |
+| sndr record, pivrel 0.1                          | ss_hot      | 1    | 50 ns        | stopped at 5186.61 us           | 5311        | 0.19                   |
+| sndr record, pivrel 0.1                          | ff_cold     | 1    | 50 ns        | stopped at 40.05 us             | 41          | 24                     |
+| sndr record, pivrel 0.1                          | ss_cold_wcs | 1    | 50 ns        | stopped at 319.43 us            | 327         | 3.1                    |
+| sndr record, pivrel 0.1                          | ff_hot_bcs  | 1    | 50 ns        | whole record, sndr_db 79.011    | 8448        | 0                      |
+| sndr record, pivrel 0.1                          | ff_cold     | 1    | 10 ns        | stopped at 26.37 us             | 27          | 37                     |
+| fixed sources, default options                   | tt, ff_cold, tt at -40 C | 1 | 10 ns | ran                         | 150 each    | 0                      |
+| fixed sources, default options                   | tt          | 1    | 50 ns        | ran                             | 150         | 0                      |
+| fixed sources, noise step 10 ns after CLK        | tt          | 1    | 50 ns        | stopped at 87.90 us             | 90          | 11                     |
+| fixed sources, pivrel 0.1                        | tt, ss_hot, ff_cold, tt at -40 C | 1 | 50 ns | ran                | 300 each    | 0                      |
+| fixed sources, KLU                               | tt, ss_hot, tt at -40 C | 1 | 50 ns | ran                       | 300 each    | 0                      |
+| fixed sources, KLU                               | ff_cold     | 1    | 50 ns        | stopped at 278.40 us            | 285         | 3.5                    |
+| loop bench (section 4.9), schematic              | ff_cold_wcs | 1    | 10 ns        | stopped at 76.19 us             | 78          | 13                     |
+| loop bench, schematic and extraction             | seven corners | 1  | 2 ns         | ran                             | 100 each    | 0                      |
+
+The sndr records ran with their noise sizing, as signoff writes the deck. The rows with fixed sources are the
+cost runs of section 4.3, whose sources were set to 130 uV without the sizing lines. The seven sndr records ran side
+by side on a machine that also ran other work (8 to 16 processes on 8 cores).
+
+Before the preamplifier, the records of section 4.7 at 2 ns gave 1 stop in 40260 periods at tt (0.025 per 1000
+periods), none in 8448 at ss_hot, and a stop after 90 periods at ff_cold (11 per 1000). At 10 ns the tt record
+stopped after 1579 periods (0.63 per 1000) and ff_cold after 23 (44 per 1000).
+
+Three attempts are recorded: the comparator's preamplifier, `option pivrel=0.1` at a 50 ns largest step, and the
+same at 10 ns. None of them gave a whole record at ff_cold, and the sndr, fft_gap and sndr_stretch rows stay in
+signoff/pending with this reason.
 
 ### 4.5 sndr deck
 
@@ -437,6 +563,8 @@ its sizing lines read 9.542 dB on the mended script.
 | signoff                | ff_cold | 10 ns        | 1    | 100, fixed |         |            | under 1      | stopped at 22.0 us         |
 | signoff                | ff_cold | 2 ns         | 1    | 119.81     |         |            | 1.7          | stopped at 87.9 us         |
 | copy, trtol 1          | ff_cold | 2 ns         | 1    | 119.81     |         |            | over 130     | running when this was written, not stopped |
+| copy, preamplified comparator, pivrel 0.1 | ff_hot_bcs | 50 ns | 1 | 154.88 | 79.011 | 0.000 | 65.2 | ran (section 4.4.2) |
+| copy, preamplified comparator, pivrel 0.1 | tt | 50 ns | 2 | 129.85 | 82.515 | 0.000 | 69.1 | ran (section 4.4.2) |
 
 The ff_cold run at 10 ns used the deck before its sources were sized, with a fixed 100 uV. The row for ff_cold thus
 has three recorded attempts and no record, and it stays unmet in signoff/pending. At tt four seeds give 81.9 to
@@ -497,6 +625,78 @@ at ss_hot, and `gmin=1e-10`, which was set while the stops were sought and is ke
 a part in 1e4 a cycle against the part in 1e3 that the first OTA's finite gain already loses. Its
 effect on SNDR was not measured.
 
+The following table restates the budget with the preamplified comparator. The CI row is a clean-clone run of the
+commit that added the loop bench and the stop decks, with an empty HOME and held to cores 0 and 1 by taskset (commit 17b8016, which holds both).
+The 8-core run was not made. The sndr and ripple rows are projected from the whole
+records of section 4.4.2 at 50 ns (0.463 to 0.491 core-s a cycle), 8448 periods a sndr record and 4352 a ripple
+record, and assume that the transient runs through, which it does not yet at ff_cold (section 4.4.2).
+
+| Step                                                         | Runs | Core-minutes      | Wall, 2 cores | Wall, 8 cores |
+|--------------------------------------------------------------|------|-------------------|---------------|---------------|
+| Layouts, netlists, extractions and `make test` (tests/stops.test about 4.5 core-minutes) |  |            | about 7 min   | not run       |
+| signoff drc, lvs, pex, lef and rebuilt                       | 3 cells drawn |          | 32 s          | not run       |
+| signoff spec: ota, ota1, ota2, comp, noise and loop at 7 corners | 6 benches |             | 12 min 17 s   | not run       |
+| signoff faults                                               | 5 run |                   | 66 s          | not run       |
+| CI as it runs now                                            |      |                   | 21 min 3 s    | not run       |
+| sndr, tt ss_hot ff_cold, 50 ns (projected)                   | 3    | 65 to 69 each     |               | about 70      |
+| ripple, 4352 periods, tt ss_hot ff_cold (projected)          | 3    | 34 to 36 each     |               |               |
+| CI with sndr and ripple (projected)                          |      | about 310 more    | about 180 min | about 75 min  |
+
+CI with both long benches would thus still pass the 60 minutes on 8 cores, because one sndr record alone takes
+about 70 core-minutes, and the 120 minutes on 2 cores.
+
+### 4.9 Comparator kickback
+
+The comparator's StrongARM latch drew about 0.15 pC into its input gates when PHI1 rose and gave it back when PHI1
+fell. It sat directly on the second OTA's outputs, whose output common mode fell by about 0.55 V at tt and took 134 to
+333 ns to come back, while that OTA's benches verify its summing nodes within VCM +- 0.3 V. sdm2_comp now has a
+preamplifier in front of the latch (sdm2_comp report, section 1): an NMOS pair of 4/2 (m = 4) with PMOS diode
+loads and a tail that mirrors the IBIAS diode, about 2.3 uA at tt. The latch's kick lands on the diode loads, which
+recover it within nanoseconds, and the second OTA sees only the preamplifier's steady input of 0.076 pF. This was
+chosen over holding capacitors, which would have added 0.25 pF or more to the second OTA's load in phase 2 and
+whose common mode the kick would move by about 0.35 V by hand (0.15 pC into 0.25 pF and the latch's
+0.18 pF), and over a smaller input pair, which left 0.33 V at a
+quarter of the area in a loop run at tt and would have cost offset. The latch pair fell from m = 8 to m = 4, since
+the preamplifier divides its offset. The comparator's rows are met at every corner on the extraction (sdm2_comp
+report, section 3), with an offset sigma of 1.88 mV against 3.82 mV before.
+
+The following table gives the kick at the three corners of the circuit review, from core_loop.sp with a 1 ns
+largest step over 30 periods at a DC input of a quarter of full scale (scratch runs, schematic, working tree of
+this section's commit), for the earlier comparator and the preamplified one. The common-mode steps are those of
+X2P and X2N from 3 ns before each PHI1 edge to their extreme within 200 ns (rising) or 8 ns (falling). The
+differential step is the largest change of X2P - X2N within 8 ns after PHI1 falls. The recovery is the last time in
+the phase at which the common mode lies more than 5 mV from its value before the edge, which at tt also holds the
+slow settling of the OTA's common mode that follows phase 2.
+
+| Corner               | Comparator     | CM step, PHI1 rising (mV) | CM step, PHI1 falling (mV) | Differential step (mV) | Summing node from VCM in phase 1 (mV) | Recovery (ns) |
+|----------------------|----------------|---------------------------|----------------------------|------------------------|----------------------------------------|---------------|
+| tt, 27 C, 3.3 V      | earlier        | -523 to -558              | +551 to +583               | 17 to 102              | 611                                    | 209 to 333    |
+| tt, 27 C, 3.3 V      | preamplified   | -37 to -56                | +69 to +71                 | 1 to 5                 | 75                                     | 192 to 256    |
+| ss, 125 C, 3.0 V     | earlier        | -430 to -450              | +485 to +495               | 15 to 82               | 497                                    | 175 to 273    |
+| ss, 125 C, 3.0 V     | preamplified   | -28 to -42                | +47 to +53                 | 1 to 8                 | 59                                     | 2 to 7        |
+| ss, -40 C, 3.0 V, wcs | earlier       | -414 to -439              | +449 to +461               | 19 to 91               | 492                                    | 134 to 312    |
+| ss, -40 C, 3.0 V, wcs | preamplified  | -27 to -49                | +49 to +53                 | 1 to 11                | 70                                     | 1 to 4        |
+
+The row ota2_sum_excursion of signoff/sdm.toml holds the second OTA's summing nodes within 300 mV of VCM in the loop
+at every corner. Its bench (benches/loop.sp, run by benches/loop_run.tcl in signoff's command form, because
+sdm2_core is not drawn) runs the core with the XSPICE logic for 100 periods at a DC input of 0.7 of full scale,
+where the ideal loop's second integrator swings furthest within its stable range, on the extractions of both OTAs
+and the comparator and the schematic of the core. It steps at 2 ns, because at 10 ns the run at ff_cold_wcs
+stopped (section 4.4.2). benches/loop_post.tcl reads the 80 periods after the first 20 and prints s2_excursion_mv,
+which it holds to within 10 uV of ngspice's own vecmax of the same vectors, x2_kick_mv (the largest common-mode fall
+within 50 ns after PHI1 rises) and dout_mean. tests/loop_post.test holds it to tables with known excursions and
+kicks. The following table gives the figures of `signoff sim signoff/sdm.toml loop` (working tree of this section's
+commit).
+
+| Figure           | tt     | ss_hot | ff_cold | sf_cold | fs_hot | ss_hot_bcs | ff_cold_wcs |
+|------------------|--------|--------|---------|---------|--------|------------|-------------|
+| s2_excursion_mv  | 170.82 | 178.32 | 172.32  | 177.50  | 167.97 | 165.95     | 174.77      |
+| x2_kick_mv       | 58.55  | 45.61  | 74.05   | 53.03   | 64.07  | 44.81      | 75.58       |
+| dout_mean        | 0.6962 | 0.6962 | 0.6962  | 0.6962  | 0.6962 | 0.6962     | 0.6962      |
+
+The largest excursion, 178 mV, comes from the charge that phase 2 brings onto the summing nodes, not from the
+comparator. It lies inside the +-0.3 V that the second OTA's benches verify, so those benches were not widened.
+
 ## 5. Sub-cells drawn
 
 The following table lists the sub-cells that are drawn, with their reports.
@@ -505,11 +705,12 @@ The following table lists the sub-cells that are drawn, with their reports.
 |-----------|-------------------------------------------------------------------------|------------------|
 | sdm2_ota1 | First integrator's OTA, 75 uA                                           | sdm2_ota1 report |
 | sdm2_ota2 | Second integrator's OTA, same topology at about half the current, 40 uA | sdm2_ota2 report |
-| sdm2_comp | Clocked comparator, StrongARM latch and NOR SR latch, no static current | sdm2_comp report |
+| sdm2_comp | Clocked comparator, preamplifier, StrongARM latch and NOR SR latch, about 3.8 uA at tt | sdm2_comp report |
 
 Both OTAs come from one layout script (layout/sdm2_ota.tcl) driven by a size table in layout/sdm2_ota1.tcl and
 layout/sdm2_ota2.tcl. The comparator is drawn by layout/sdm2_comp.tcl, which uses the same helpers. Every drawn cell
 is judged by signoff on the project's own extraction (extract/extract.tcl), in which parallel fingers are merged into
 m and shorted dummies are dropped. The second integrator's load, as the benches model it, is Cs2 = 0.5 pF,
-Cf2 = 1 pF, 0.1 pF at each summing node, and at each output 0.1 pF of wiring and the comparator's input, which is
-0.18 pF while it evaluates in phase 1 and 0.06 pF in reset (sdm2_comp report, section 3).
+Cf2 = 1 pF, 0.1 pF at each summing node, and at each output 0.3 pF in phase 1 and 0.2 pF in phase 2 for the wiring
+and the comparator's input. That input was 0.18 pF while the earlier comparator evaluated and 0.06 pF in reset, and
+is 0.076 pF in both states behind the preamplifier (sdm2_comp report, section 3), so the benches' loads still cover it.
