@@ -235,9 +235,11 @@ stuck at 0.
 
 ## 6. CI
 
-The clean-clone CI run was not repeated for the preamplifier revision. The figures of sections 3 to 5 come from the
-signoff runs named there, on a working tree pinned to three cores. At commit 53b26ff `make test` gave 615 passed and
-0 failed.
+.ci/run on a clean clone of commit 17b8016, which holds the preamplifier revision and the loop bench of the sdm2
+design note (section 4.9), with HOME empty and the run held to cores 0 and 1 by taskset, exited 0 with 628 tests
+passed, 0 failed, and SIGNOFF OPEN in 21 min 3 s. Of the signoff groups, drc took 14 s, lvs and pex 9 s each, spec
+737 s and faults 66 s. Every comparator row passed there, and the fault comp_reset_removed was caught. The figures
+of sections 3 to 5 come from the signoff runs named there, on a working tree pinned to three cores.
 
 .ci/run on a clean clone of commit b3df736, before the preamplifier, with HOME empty and the run held to cores 0 and 1
 by taskset, exited 0 with 453 tests passed, 0 failed, and SIGNOFF OPEN in 5 min 1 s. Of the signoff groups, drc took
