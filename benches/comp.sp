@@ -1,4 +1,4 @@
-* comp.sp -- decision, offset, memory, current and kick of sdm2_comp
+* comp.sp -- decisions, offset, current, kick and rails of sdm2_comp
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -113,5 +113,9 @@ alterparam seq = 1
 reset
 tran 0.1n 6.9u 0 5n
 wrdata $outdir/comp_tran.txt v(ck) v(d) v(db) v(dif) i(vavdd) v(inp) v(inn)
+
+* every vector of the sequence, for the nets against the rails
+set filetype = binary
+write $outdir/comp_nodes.raw
 .endc
 .end

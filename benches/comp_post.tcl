@@ -20,11 +20,18 @@
 # the largest fall of the input common mode (v(inp) + v(inn))/2 below its
 # value where CK rises through 10 % of vdd, up to 50 ns after the cycle
 # starts.
+#
+# comp_nodes.raw holds every vector of the sequence. The rail excess is the
+# largest rise of a net of the comparator above v(avdd), or fall below
+# ground (AVSS), at any sample. The nets are those inside the comparator,
+# v(xdut.NAME), and its ports other than the rails. The model's own inner
+# nodes, such as v(n.xdut.xm1.nsg13_hv_nmos#bi), are not nets of the cell.
 
 set resolution 5e-5
 set small      0.01
 set large      0.5
 set window     50e-9
+set ports      {inp inn ck d db vbn}
 
 # ---------------------------------------------------------------------------
 # reading
@@ -311,6 +318,47 @@ proc common {p n} {
 }
 
 # ---------------------------------------------------------------------------
+# rails
+# ---------------------------------------------------------------------------
+
+proc rail_excess {} {
+    set pattern "^v\\((xdut\\.\[^.\]+|avdd|[join $::ports |])\\)\$"
+    set vectors [raw [file join $::folder comp_nodes.raw] $pattern]
+    set nets {}
+    foreach name [dict keys $vectors] {
+        if {[string match v(xdut.*) $name]} {
+            lappend nets $name
+        }
+    }
+    if {[llength $nets] == 0} {
+        fail "comp_nodes.raw holds no net inside the comparator"
+    }
+    foreach port $::ports {
+        lappend nets v($port)
+    }
+    foreach name [concat v(avdd) $nets] {
+        if {![dict exists $vectors $name]} {
+            fail "comp_nodes.raw holds no $name"
+        }
+    }
+
+    set avdd [dict get $vectors v(avdd)]
+    set worst -Inf
+    set where {}
+    foreach name $nets {
+        foreach v [dict get $vectors $name] rail $avdd {
+            set excess [expr {max($v - $rail, -$v)}]
+            if {$excess > $worst} {
+                set worst $excess
+                set where $name
+            }
+        }
+    }
+    puts stderr "comp_post: the largest rail excess is on $where"
+    return $worst
+}
+
+# ---------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------
 
@@ -322,6 +370,7 @@ set folder $env(SIGNOFF_DIR)
 set found   [trip]
 set used    [sequence_trip $found]
 set figures [sequence $used]
+set excess  [rail_excess]
 
 puts [format "comp_offset_mv = %.4f" [expr {1e3*$found}]]
 puts [format "comp_tdec_pos_ns = %.3f" [expr {1e9*[dict get $figures positive]}]]
@@ -330,3 +379,4 @@ puts [format "comp_tdec_ns = %.3f" [expr {1e9*max([dict get $figures positive], 
 puts [format "comp_memory = %d" [dict get $figures memory]]
 puts [format "comp_iavdd_ua = %.4f" [expr {1e6*[dict get $figures current]}]]
 puts [format "comp_kick_mv = %.2f" [expr {1e3*[dict get $figures kick]}]]
+puts [format "comp_rail_excess_mv = %.2f" [expr {1e3*$excess}]]

@@ -110,3 +110,71 @@ proc record {path} {
     }
     return [list $times $bits]
 }
+
+# Vectors of a binary ngspice raw file of one real plot whose names match
+# the regular expression PATTERN, as a dict from each name, such as
+# v(xdut.pp), to its samples, in the file's order. Every sample read must be
+# finite.
+proc raw {path pattern} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set name [file tail $path]
+    set mark [string first "Binary:\n" $data]
+    if {$mark < 0} {
+        fail "$name: no 'Binary:' line"
+    }
+    set count  {}
+    set points {}
+    set flags  {}
+    set names  {}
+    set listing 0
+    foreach line [split [string range $data 0 [expr {$mark - 1}]] "\n"] {
+        if {$listing && [regexp {^\s+(\d+)\s+(\S+)\s+\S+$} $line -> index vector]} {
+            if {$index != [llength $names]} {
+                fail "$name: vector $index is listed out of order"
+            }
+            lappend names $vector
+            continue
+        }
+        set listing 0
+        if {[regexp {^No\. Variables:\s*(\d+)$} $line -> count]} continue
+        if {[regexp {^No\. Points:\s*(\d+)$} $line -> points]} continue
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags]} continue
+        if {$line eq "Variables:"} {
+            set listing 1
+        }
+    }
+    if {$count eq {} || $points eq {} || [string trim $flags] ne "real"} {
+        fail "$name: a header of one real plot with its counts expected"
+    }
+    if {[llength $names] != $count || $count < 2 || $points < 2} {
+        fail "$name: $count vectors of $points points announced, [llength $names] listed"
+    }
+    set body [string range $data [expr {$mark + 8}] end]
+    if {[string length $body] != 8*$count*$points} {
+        fail "$name: [string length $body] bytes of samples, [expr {8*$count*$points}] expected"
+    }
+    binary scan $body q* samples
+
+    set vectors [dict create]
+    set index 0
+    foreach vector $names {
+        if {[regexp -- $pattern $vector]} {
+            set values {}
+            for {set k $index} {$k < $count*$points} {incr k $count} {
+                set value [lindex $samples $k]
+                if {!($value == $value) || abs($value) >= 1e300} {
+                    fail "$name: $vector holds the sample $value"
+                }
+                lappend values $value
+            }
+            dict set vectors $vector $values
+        }
+        incr index
+    }
+    return $vectors
+}

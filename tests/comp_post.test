@@ -150,6 +150,99 @@ test comp_post-32 {a kick in the first and in the last cycle is read} -body {
          [figure [run [case kick_end [kicked [sequence] {0 0 0 0 0 0 0.03}]]] comp_kick_mv]
 } -result {30.00 30.00}
 
+# The base record with the vectors of NETS added to comp_nodes.raw, or
+# replaced (records::nodes).
+proc railed {name nets {header {}}} {
+    set folder [case $name [sequence]]
+    records::nodes $folder $nets $header
+    return $folder
+}
+
+proc excess {folder} {
+    set result [run $folder]
+    list [dict get $result code] [figure $result comp_rail_excess_mv]
+}
+
+test comp_post-37 {a record whose nets stay within the rails reads no excess} -body {
+    excess [case rails [sequence]]
+} -result {0 0.00}
+
+test comp_post-38 {a net just past 500 mV above AVDD reads 500.5 mV, one just inside 499.5 mV} -body {
+    list [excess [railed above {v(xdut.pn) {2.1 3.8005 2.1 2.1}}]] \
+         [excess [railed inside {v(xdut.pn) {2.1 3.7995 2.1 2.1}}]]
+} -result {{0 500.50} {0 499.50}}
+
+test comp_post-39 {a net just past 500 mV below AVSS reads 500.5 mV} -body {
+    excess [railed below {v(xdut.q) {0 -0.5005 0 0}}]
+} -result {0 500.50}
+
+test comp_post-40 {of two unequal nets the larger excess is read, the larger one first} -body {
+    excess [railed larger_first {v(xdut.na) {2 3.7 2 2} v(xdut.nb) {2 2 3.5 2}}]
+} -result {0 400.00}
+
+test comp_post-41 {of two unequal nets the larger excess is read, the larger one last} -body {
+    excess [railed larger_last {v(xdut.na) {2 2 3.5 2} v(xdut.nb) {2 3.7 2 2}}]
+} -result {0 400.00}
+
+test comp_post-42 {of a rise and a fall the larger is read in both orders} -body {
+    list [excess [railed fall_larger {v(xdut.na) {2 3.5 2 2} v(xdut.nb) {1 1 -0.3 1}}]] \
+         [excess [railed rise_larger {v(xdut.na) {1 1 -0.1 1} v(xdut.nb) {2 3.5 2 2}}]]
+} -result {{0 300.00} {0 200.00}}
+
+# AVDD steps from 3.0 V to 3.6 V: 3.3 V is 300 mV over the rail at the
+# second sample, and 3.6 V none at the fourth.
+test comp_post-43 {the excess is taken against v(avdd) at each sample} -body {
+    excess [railed supply {v(avdd) {3.0 3.0 3.6 3.6} v(d) {0 3.0 3.6 3.6} v(ck) {0 3.0 3.6 0}
+                           v(xdut.op) {3.0 0 3.6 3.6} v(xdut.na) {3.0 3.3 3.3 3.6}}]
+} -result {0 300.00}
+
+test comp_post-44 {a port of the comparator beyond a rail is read} -body {
+    list [excess [railed port_d {v(d) {0 3.3 3.9 3.3}}]] [excess [railed port_inn {v(inn) {1.65 -0.2 1.65 1.65}}]]
+} -result {{0 600.00} {0 200.00}}
+
+test comp_post-45 {the model's inner nodes and the bench's own nets are not read} -body {
+    excess [railed inner {v(n.xdut.xm1.nsg13_hv_nmos#bi) {9 9 9 9} v(dif) {-2 2 -2 2}
+                          v(xdut.xm1.int) {5 5 5 5}}]
+} -result {0 0.00}
+
+# The hand value: the source inside the subcircuit peaks at 3.72 V on a
+# breakpoint, 420 mV over AVDD, and a second net dips to -0.31 V.
+test comp_post-46 {a raw file that ngspice writes reads the hand value} -body {
+    set folder [case ngspice [sequence]]
+    set channel [open [file join $folder rails.sp] w]
+    puts $channel [join {
+        "* rails.sp -- two nets past the rails"
+        "vavdd avdd 0 3.3"
+        "vinp  inp  0 1.65"
+        "vinn  inn  0 1.65"
+        "vck   ck   0 pulse(0 3.3 0.1u 1n 1n 0.5u 1u)"
+        "vd    d    0 3.3"
+        "vdb   db   0 0"
+        "vvbn  vbn  0 0.8"
+        "xdut  inp inn ck d db vbn avdd 0 probe"
+        ".subckt probe INP INN CK D DB VBN AVDD AVSS"
+        "vp    pp   AVSS pwl(0 2.1 1u 2.1 1.2u 3.72 1.4u 2.1)"
+        "rp    pp   AVSS 1meg"
+        "vn    nn   AVSS pwl(0 1 0.5u 1 0.6u -0.31 0.7u 1)"
+        "rn    nn   AVSS 1meg"
+        ".ends"
+        ".control"
+        "set filetype = binary"
+        "tran 10n 2u"
+        "write comp_nodes.raw"
+        ".endc"
+        ".end"} "\n"]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b rails.sp > rails.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice did not run: $message"
+    }
+    list [excess $folder] [string match *v(xdut.pp)* [dict get [run $folder] message]]
+} -result {{0 420.00} 1}
+
 # ---------------------------------------------------------------------------
 # records that must fail
 # ---------------------------------------------------------------------------
@@ -325,6 +418,50 @@ test comp_post-25 {a repeated decision of a correct comparator fails as a garble
 test comp_post-26 {a run folder that is not set fails} -body {
     set code [catch {exec env -u SIGNOFF_DIR [info nameofexecutable] $post 2>@1} message]
     list $code [string match {*SIGNOFF_DIR is not set*} $message]
+} -result {1 1}
+
+test comp_post-47 {a missing raw file fails} -body {
+    set folder [case no_raw [sequence]]
+    file delete [file join $folder comp_nodes.raw]
+    fails $folder {*comp_nodes.raw is missing*}
+} -result {1 1}
+
+test comp_post-48 {a raw file cut short fails} -body {
+    set folder [case raw_short [sequence]]
+    set channel [open [file join $folder comp_nodes.raw] r+]
+    chan truncate $channel [expr {[file size [file join $folder comp_nodes.raw]] - 8}]
+    close $channel
+    fails $folder {*bytes of samples*}
+} -result {1 1}
+
+test comp_post-49 {a sample that is not a number fails} -body {
+    fails [railed raw_nan {v(xdut.pp) {2.1 NaN 2.1 2.1}}] {*v(xdut.pp) holds the sample NaN*}
+} -result {1 1}
+
+test comp_post-50 {a raw file without v(avdd) fails} -body {
+    fails [railed raw_no_avdd {v(avdd) {}}] {*holds no v(avdd)*}
+} -result {1 1}
+
+test comp_post-51 {a raw file without a port fails} -body {
+    fails [railed raw_no_vbn {v(vbn) {}}] {*holds no v(vbn)*}
+} -result {1 1}
+
+test comp_post-52 {a raw file without a net inside the comparator fails} -body {
+    fails [railed raw_no_net {v(xdut.op) {} v(xdut.pp) {}}] {*no net inside the comparator*}
+} -result {1 1}
+
+test comp_post-53 {a raw file of a complex plot fails} -body {
+    set header "Title: * comp records\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 10\n"
+    append header "No. Points: 4\nVariables:\n"
+    foreach name {time v(avdd) v(ck) v(d) v(db) v(inn) v(inp) v(vbn) v(xdut.op) v(xdut.pp)} index {0 1 2 3 4 5 6 7 8 9} {
+        append header "\t$index\t$name\tvoltage\n"
+    }
+    append header "Binary:\n"
+    fails [railed raw_complex {} $header] {*one real plot*}
+} -result {1 1}
+
+test comp_post-54 {a raw file in ASCII fails} -body {
+    fails [railed raw_ascii {} "Title: x\nFlags: real\nNo. Variables: 10\nNo. Points: 4\nValues:\n"] {*no 'Binary:' line*}
 } -result {1 1}
 
 cleanupTests

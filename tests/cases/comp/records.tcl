@@ -92,6 +92,55 @@ proc records::write {folder cycles search trip {current 1e-6} {tripfile {}}} {
             [expr {$vdd - $vd}] $vdif [expr {-$current}] [expr {$vc + $vdif/2}] [expr {$vc - $vdif/2}]]
     }
     close $channel
+    nodes $folder
+}
+
+# Writes comp_nodes.raw into FOLDER as ngspice writes a binary raw file: a
+# time vector of four samples, v(avdd), the ports and two inner nets inside
+# the rails, with every vector of NETS added or replaced. NETS is a dict from
+# a vector's name to its four samples, or to nothing to leave it out.
+# HEADER, when given, replaces the text before the samples.
+proc records::nodes {folder {nets {}} {header {}}} {
+    variable vdd
+    variable vcm
+    set vectors [dict create \
+        time          {0 1e-6 2e-6 3e-6} \
+        v(avdd)       [lrepeat 4 $vdd] \
+        v(ck)         [list 0 $vdd $vdd 0] \
+        v(d)          [list 0 $vdd $vdd $vdd] \
+        v(db)         [list $vdd 0 0 0] \
+        v(inn)        [lrepeat 4 $vcm] \
+        v(inp)        [lrepeat 4 $vcm] \
+        v(vbn)        {0.8 0.8 0.8 0.8} \
+        v(xdut.op)    [list $vdd 0.1 3.1 $vdd] \
+        v(xdut.pp)    {2.1 2.1 2.2 2.1}]
+    dict for {name samples} $nets {
+        if {$samples eq {}} {
+            dict unset vectors $name
+        } else {
+            dict set vectors $name $samples
+        }
+    }
+    if {$header eq {}} {
+        set header "Title: * comp records\nPlotname: Transient Analysis\nFlags: real\n"
+        append header "No. Variables: [dict size $vectors]\nNo. Points: 4\nVariables:\n"
+        set index 0
+        foreach name [dict keys $vectors] {
+            append header "\t$index\t$name\t[expr {$name eq {time} ? {time} : {voltage}}]\n"
+            incr index
+        }
+        append header "Binary:\n"
+    }
+    set samples {}
+    for {set k 0} {$k < 4} {incr k} {
+        foreach name [dict keys $vectors] {
+            lappend samples [lindex [dict get $vectors $name] $k]
+        }
+    }
+    set channel [open [file join $folder comp_nodes.raw] wb]
+    puts -nonewline $channel [encoding convertto ascii $header]
+    puts -nonewline $channel [binary format q* $samples]
+    close $channel
 }
 
 # Value at T of a breakpoint list {t v t v ...}, held after its last point.
