@@ -4,19 +4,20 @@
 .subckt sdm2_comp INP INN CK D DB VBN AVDD AVSS
 
 * preamplifier
-* The latch draws about 0.15 pC into its input gates when CK rises and gives
-* it back when CK falls. Behind this stage it lands on PP and PN, which
-* recover through the diode loads, and the second integrator's output sees
-* only the preamplifier's steady input.
-XM27   TP    VBN   AVSS  AVSS  sg13_hv_nmos w=1u  l=4u    ng=1 m=1
-XM28   PN    INP   TP    AVSS  sg13_hv_nmos w=4u  l=2u    ng=1 m=4
-XM29   PP    INN   TP    AVSS  sg13_hv_nmos w=4u  l=2u    ng=1 m=4
-XM30   PN    PN    AVDD  AVDD  sg13_hv_pmos w=1u  l=4u    ng=1 m=1
-XM31   PP    PP    AVDD  AVDD  sg13_hv_pmos w=1u  l=4u    ng=1 m=1
+* The loads are NMOS diodes of the latch pair's type, so the pair mirrors
+* them and its tail rises only to about 1 V while CK is low. The diodes sink
+* the charge that this edge pushes into PP and PN.
+XM32   VBP   VBN   AVSS  AVSS  sg13_hv_nmos w=1u  l=4u    ng=1 m=1
+XM33   VBP   VBP   AVDD  AVDD  sg13_hv_pmos w=1u  l=4u    ng=1 m=1
+XM27   TP    VBP   AVDD  AVDD  sg13_hv_pmos w=1u  l=4u    ng=1 m=1
+XM28   PN    INP   TP    AVDD  sg13_hv_pmos w=4u  l=2u    ng=1 m=4
+XM29   PP    INN   TP    AVDD  sg13_hv_pmos w=4u  l=2u    ng=1 m=4
+XM30   PN    PN    AVSS  AVSS  sg13_hv_nmos w=1u  l=4u    ng=1 m=1
+XM31   PP    PP    AVSS  AVSS  sg13_hv_nmos w=1u  l=4u    ng=1 m=1
 
 * regenerative latch
-* CK high evaluates, CK low resets every inner node to AVDD, so no decision
-* is carried into the next one.
+* CK high evaluates, CK low resets ON, OP, XP and XN to AVDD, so no
+* decision is carried into the next one.
 XM0    TAIL  CK    AVSS  AVSS  sg13_hv_nmos w=4u  l=0.45u ng=1 m=4
 XM1    XP    PP    TAIL  AVSS  sg13_hv_nmos w=4u  l=1u    ng=1 m=4
 XM2    XN    PN    TAIL  AVSS  sg13_hv_nmos w=4u  l=1u    ng=1 m=4

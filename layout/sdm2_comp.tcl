@@ -30,7 +30,7 @@ namespace eval comp {
 
     # device groups, each drawn as one block
     variable groups {
-        preamp_tail preamp_pair preamp_load
+        bias_n bias_p preamp_tail preamp_pair preamp_load
         tail input latch_n latch_p reset_out reset_x
         drive_p drive_n nor_p nor_n buffer_p buffer_n
     }
@@ -84,14 +84,15 @@ proc comp::draw_blocks {} {
         }
     }
     foreach group {input preamp_pair} {
-        set pins [tiles::pair comp_$group -type nmos -w [size $group w] -l [size $group l] \
+        set type [dict get {input nmos preamp_pair pmos} $group]
+        set pins [tiles::pair comp_$group -type $type -w [size $group w] -l [size $group l] \
                       -units [expr {[size $group m] / 2}]]
         dict set blocks $group pins [ota::in_nm $pins]
     }
 
     # tail in two mirrored halves
     foreach {group type} {
-        preamp_tail nmos preamp_load pmos
+        bias_n nmos bias_p pmos preamp_tail pmos preamp_load nmos
         tail nmos latch_n nmos latch_p pmos reset_out pmos reset_x pmos
         drive_p pmos drive_n nmos nor_p pmos nor_n nmos buffer_p pmos buffer_n nmos
     } {
@@ -314,12 +315,28 @@ proc comp::draw_top {file} {
 
     # preamplifier pair halves as the latch pair's, loads on the latch's
     # gate tracks, tail on the axis
-    set preamp_outer [expr {$e_pair + $w(preamp_pair)}]
-    set x_pin        [expr {$e_pair + [ota::half $w(preamp_pair)]}]
+    # The pmos pair's well lies outside its ring, and its buses end at the
+    # ring, so the halves go in by the well's margin.
+    set x_pre        [expr {$e_pair - [lindex [dict get $blocks preamp_pair pins B] 1]}]
+    set preamp_outer [expr {$x_pre + $w(preamp_pair)}]
+    set x_pin        [expr {$x_pre + [ota::half $w(preamp_pair)]}]
     set x_pin2       [expr {$x_pin + $input_step}]
     set x_load       [expr {$x_in - $g(preamp_load)}]
     set x_tail       [expr {-[ota::half $w(preamp_tail)]}]
-    set x_vbn        [expr {$x_tail + $g(preamp_tail)}]
+    set x_tg         [expr {$x_tail + $g(preamp_tail)}]
+
+    # bias under the tail, the VBP diode on the left and its NMOS on the
+    # right, both inside the INN and INP lines
+    set x_bias       [expr {$n_gap}]
+    set x_vbn        [expr {$x_bias + $g(bias_n)}]
+    set x_dn         [expr {$x_bias + 620}]
+    set x_vbp        [expr {-$x_bias - $g(bias_p)}]
+    if {$x_bias + max($w(bias_n), $w(bias_p)) > $x_pin - 150 - $clear} {
+        ota::fail "bias blocks reach the INN and INP lines"
+    }
+    if {abs($x_dn - $x_vbn) < 1000 || abs($x_dn - $x_tg) < 600 && $x_dn != $x_tg} {
+        ota::fail "VBP track of the bias NMOS is too close to a gate track"
+    }
     if {$x_load < $n_gap / 2} {
         ota::fail "preamplifier loads overlap at the axis"
     }
@@ -362,7 +379,8 @@ proc comp::draw_top {file} {
     set y_pupper [expr {$y_pre - 500}]
     set y_pdip   [expr {$y_pupper - 2 * $line_pitch}]
     set y_tail   [expr {$y_pdip - 150 - $row_gap / 2 - $h(preamp_tail)}]
-    set bottom   $y_tail
+    set y_bias   [expr {$y_tail - $row_gap - max($h(bias_n), $h(bias_p))}]
+    set bottom   $y_bias
 
     # guard ring round everything
     set open_w [expr {2 * $right + 2 * $margin}]
@@ -380,9 +398,11 @@ proc comp::draw_top {file} {
     set edge_bottom $y_ring
     set ring [ota::put comp_ring $x_ring $y_ring ring]
 
-    lassign [both $blocks preamp_pair $e_pair $y_pre  preamp_pair] ql qr
+    lassign [both $blocks preamp_pair $x_pre  $y_pre  preamp_pair] ql qr
     lassign [both $blocks preamp_load $x_load $y_load preamp_load] dl dr
     set qt [ota::put comp_preamp_tail $x_tail $y_tail preamp_tail]
+    set bn [ota::put comp_bias_n $x_bias $y_bias bias_n]
+    set bp [ota::put comp_bias_p [expr {-$x_bias - $w(bias_p)}] $y_bias bias_p x]
     lassign [both $blocks input   $e_pair $y_pair input]   il ir
     lassign [both $blocks tail    $x_t    $y_c    tail]    tl tr
     lassign [both $blocks latch_n $x_ln   $y_c    latch_n] nl nr
@@ -423,18 +443,18 @@ proc comp::draw_top {file} {
     ota::tap $qr GA $x_pin
     gate_lines $ql $qr $x_pin $x_pin2 $y_pupper $tp_inner $tp_outer
 
-    # bulk rings to the p+ ring and the tail's ring, shield between drains
-    # and input lines
+    # AVDD: bulk rings to the tail's ring and out to the n+ ring, shield
+    # between drains and input lines
     lassign [dict get $ring VSS] layer vx1 vy1 vx2 vy2
+    lassign [dict get $ring VDD] layer wx1 wy1 wx2
     lassign [dict get $qr B] layer bx1 by1 bx2
     set y_shield [expr {$by1 + 180}]
     set x [expr {$bx1 + 180}]
-    ota::paths metal1 300 $x $y_shield $x [expr {$y_tail + $h(preamp_tail) - 180}]
-    set x [expr {$bx2 - 180}]
-    ota::paths metal1 300 $x $y_shield $x [expr {$vy1 + 250}]
+    ota::paths metal1 300 $x $y_shield $x [ota::ring_top $qt $y_tail $h(preamp_tail)]
     ota::vias [expr {$bx1 + 180}] $y_shield metal1 metal2
     ota::vias [expr {$bx2 - 180}] $y_shield metal1 metal2
-    ota::path metal2 300 [expr {-$bx2 + 180}] $y_shield [expr {$bx2 - 180}] $y_shield
+    ota::path metal2 300 [expr {-$wx2 + 250}] $y_shield [expr {$wx2 - 250}] $y_shield
+    ota::vias [expr {$wx2 - 250}] $y_shield metal1 metal2
 
     # TP: pair sources bridged in the gap, down the axis to the tail drain
     set y_tp [pin_y $qr S]
@@ -442,22 +462,41 @@ proc comp::draw_top {file} {
     ota::cut 0 $y_tp via2
     ota::path metal3 $signal 0 $y_tp 0 [ota::tap $qt D 0]
 
-    # VBN: tail gate to the bottom edge
-    gate_tap $x_vbn [pin_y $qt G]
-    ota::path metal3 $signal $x_vbn [pin_y $qt G] $x_vbn [expr {$edge_bottom + 150}]
-
-    # AVSS: tail source, tail ring to the p+ ring
+    # AVDD: tail source to its ring
     bulk_ties $qt S
-    lassign [dict get $qt B] layer tx1 ty1 tx2
-    ota::paths metal1 300 [expr {$tx2 - 180}] [expr {$ty1 + 180}] [expr {$tx2 - 180}] [expr {$vy1 + 250}]
 
-    # AVDD: load sources out to the n+ ring
-    lassign [dict get $ring VDD] layer wx1 wy1 wx2
+    # VBN: bias gate to the bottom edge
+    gate_tap $x_vbn [pin_y $bn G]
+    ota::path metal3 $signal $x_vbn [pin_y $bn G] $x_vbn [expr {$edge_bottom + 150}]
+
+    # VBP: diode, bias drain and tail gate on one track at the tail's gate
+    set y_vbp [pin_y $qt G]
+    gate_tap $x_vbp [pin_y $bp G]
+    ota::tap $bp D $x_vbp
+    ota::path metal2 380 $x_vbp [pin_y $bp G] $x_vbp [pin_y $bp D]
+    ota::path metal3 380 $x_vbp [pin_y $bp G] $x_vbp [pin_y $bp D]
+    ota::path metal3 $signal $x_vbp [pin_y $bp D] $x_vbp $y_vbp
+    gate_tap $x_tg $y_vbp
+    ota::path metal3 $signal $x_dn [ota::tap $bn D $x_dn] $x_dn $y_vbp
+    ota::path metal3 $signal $x_vbp $y_vbp [expr {max($x_dn, $x_tg)}] $y_vbp
+
+    # AVSS: bias NMOS source, its ring to the p+ ring
+    bulk_ties $bn S
+    lassign [dict get $bn B] layer tx1 ty1 tx2
+    ota::path metal1 300 [expr {$tx2 - 180}] [expr {$ty1 + 180}] [expr {$tx2 - 180}] [expr {$vy1 + 250}]
+
+    # AVDD: diode source out to the n+ ring
+    bulk_ties $bp S
+    set y_bs [pin_y $bp S]
+    ota::path metal2 300 [expr {-$x_bias - $w(bias_p) + 620}] $y_bs [expr {-$wx2 + 250}] $y_bs
+    ota::via [expr {-$wx2 + 250}] $y_bs metal1 metal2
+
+    # AVSS: load sources out to the p+ ring
     set y_ls [pin_y $dr S]
     bulk_ties $dl S
     bulk_ties $dr S
-    ota::paths metal2 300 [expr {$x_load + $w(preamp_load) - 620}] $y_ls [expr {$wx2 - 250}] $y_ls
-    ota::vias [expr {$wx2 - 250}] $y_ls metal1 metal2
+    ota::paths metal2 300 [expr {$x_load + $w(preamp_load) - 620}] $y_ls [expr {$vx2 - 250}] $y_ls
+    ota::vias [expr {$vx2 - 250}] $y_ls metal1 metal2
 
     # ------------------------------------------------------------ input pair
 
@@ -681,6 +720,7 @@ proc comp::draw_top {file} {
     set y_pl [expr {$y_load - $row_gap / 2}]
     foreach {name layer x y} [list \
             TP   metal3 0 [expr {$y_tail + $h(preamp_tail) + $row_gap / 4}] \
+            VBP  metal3 $x_vbp [expr {$y_tail - $row_gap / 2}] \
             PP   metal3 [expr {-$x_in}] $y_pl \
             PN   metal3 $x_in $y_pl \
             TAIL metal3 $x_tv [expr {$y_mid + 1500}] \
@@ -723,6 +763,8 @@ proc comp::draw_top {file} {
 
 # group       w     l     m   devices of cells/sdm2_comp.spice
 comp::build {
+    bias_n       1     4     1   {XM32}
+    bias_p       1     4     1   {XM33}
     preamp_tail  1     4     1   {XM27}
     preamp_pair  4     2     4   {XM28 XM29}
     preamp_load  1     4     1   {XM30 XM31}
