@@ -8,7 +8,7 @@ Review table
 The following table holds every failing case that a review of the design has found: the findings of the review of
 the architecture (A1 to A14), the cases of the second review of the plan (P1 to P5), the faults that simulation of
 the first OTA showed (R1 to R7), the weaknesses found while those were mended (R8 to R10), and those found while
-the comparator and the logic models were built (C1 to C12), and those found when the loop was first closed on
+the comparator and the logic models were built (C1 to C13), and those found when the loop was first closed on
 its schematic (L1 to L9). Severity is high where
 the block misses a row or stops working, medium where a check can pass a faulty design or a figure is wrong, and low
 where only a report is wrong. A case is covered only by a test or run that exists and passes. A case whose part is
@@ -226,7 +226,7 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - high
      - Two inverters drive the set and reset inputs of a NOR SR latch, so ON and OP see the same load in every
        state
-     - comp bench on the extracted cell: offset -0.02 mV at tt without mismatch, and the comp_memory row at
+     - comp bench on the extracted cell: offset 0.052 mV at tt without mismatch, and the comp_memory row at
        every corner (sdm2_comp report, section 3)
    * - C2
      - With the input pair 4/1 (m = 2) and the cross-coupled devices 2/1, the offset sigma was 6.0 mV on the
@@ -255,8 +255,8 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        comparator evaluates
      - low
      - The comparator has a preamplifier (row L8). The bench's source model read 269 mV of kick for the earlier
-       comparator against 0.52 to 0.56 V in the loop, so it showed about half of it. It reads 50 to 61 mV for the
-       preamplified comparator (comp_kick_mv), within the loop's 37 to 79 mV
+       comparator against 0.52 to 0.56 V in the loop, so it showed about half of it. It reads 3.0 to 3.3 mV for the
+       preamplified comparator (comp_kick_mv), and the loop bench 6.1 to 6.8 mV (x2_kick_mv)
      - comp_memory row, comp_kick_mv printed at every corner, and the loop bench (row L8)
    * - C6
      - A post script that refused a repeated decision gave no value for the fault comp_reset_removed, so the
@@ -295,7 +295,7 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        alone does not hold a systematic offset
      - medium
      - The project row comp_offset_sys holds the trip point without mismatch within 1 mV at every corner
-     - Row comp_offset_sys in CI (-0.003 to -0.095 mV on the extraction)
+     - Row comp_offset_sys in CI (0.052 to 0.064 mV on the extraction)
    * - C11
      - The G pin that tiles::device returns covers only the end of the gate bus, where no via fits beside a
        metal2 drain column, so layout/sdm2_comp.tcl places its gate taps from the generator's inner geometry
@@ -308,6 +308,12 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - low
      - None. Both cells are built, checked and extracted in every CI run
      - make layout and the drawn checks of all three cells in CI, tests/comp_table.test and tests/ota_table.test
+   * - C13
+     - PP and PN rose 1.0 to 1.6 V above AVDD at every reset, because the latch pair carried them up and PMOS
+       diode loads cannot sink
+     - high
+     - NMOS diode loads with a PMOS pair
+     - Row comp_rail_excess, seven corners in CI
    * - L1
      - In the loop the d_cosim model of the logic is stepped at trial time points that ngspice later rejects
        ("XSPICE time is behind vtime"), and the transient stopped with "Timestep too small" at 0.43 us at
@@ -353,9 +359,10 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
      - When PHI1 rises the comparator's input pair kicks back onto the second OTA's outputs: their common mode drops
        by 0.41 to 0.56 V, and when PHI1 falls it rises as much, with differential steps of up to 102 mV
      - high
-     - sdm2_comp has a preamplifier in front of the latch (sdm2 design note, section 4.9). The common-mode steps fell
-       to 27 to 56 mV at PHI1 rising and 47 to 71 mV at PHI1 falling at tt, ss at 125 C and ss at -40 C, and the
-       differential steps to 11 mV at most. It did not remove the stops (row L7)
+     - sdm2_comp has a preamplifier in front of the latch (sdm2 design note, section 4.9). At tt, ss at 125 C and
+       ss at -40 C the common mode now falls by 2.9 to 4.1 mV when PHI1 rises and steps by 5.4 to 9.7 mV when it
+       falls, and the differential steps are 6.4 mV at most. The earlier preamplifier, with PMOS loads, did not
+       remove the stops (row L7), and the present one was not run for them
      - The kick table of the sdm2 design note, section 4.9 (scratch runs at three corners), comp_kick_mv of the comp
        bench at seven corners, and row ota2_sum_excursion (row L8)
    * - L7
@@ -376,7 +383,7 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        below VCM), and no check of the loop held them there
      - high
      - The preamplified comparator, and the project row ota2_sum_excursion (at most 300 mV) on a loop bench at every
-       corner. It reads 166 to 178 mV on the extractions of the OTAs and the comparator
+       corner. It reads 163 to 177 mV on the extractions of the OTAs and the comparator
      - Row ota2_sum_excursion at seven corners in CI (benches/loop.sp), and tests/loop_post.test
    * - L9
      - The sdm2 design note gave the kickback's recovery as about 40 ns. The common mode takes 134 to 333 ns to come

@@ -71,7 +71,7 @@ test stops-2 {ff_cold, 10 ns steps, runs to 250 us} -body {
     run_case ff_cold
 } -result {ran to 0.00025}
 
-test stops-3 {ff_cold with the preamplified comparator, 50 ns steps, runs to 250 us} -body {
+test stops-3 {ff_cold with the comparator of commit 3e9f328, 50 ns steps, runs to 250 us} -body {
     run_case ff_cold_preamp
 } -result {ran to 0.00025}
 

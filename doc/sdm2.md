@@ -267,8 +267,8 @@ the OTAs take about 45 % of the device evaluation, the comparator 26 % and the s
 
 #### 4.3.1 With the preamplified comparator
 
-The following table gives the cost of the loop with the preamplified comparator (section 4.9), on the schematic at
-tt. Each figure is the difference of the CPU time of a 150-period and a 50-period run divided by 100, and the steps
+The following table gives the cost of the loop with the preamplified comparator of commit 3e9f328, whose loads were
+PMOS diodes, on the schematic at tt. These runs were not repeated with the present comparator (section 4.9). Each figure is the difference of the CPU time of a 150-period and a 50-period run divided by 100, and the steps
 a cycle come from ngspice's `rusage` counts in the same way. The runs are copies of the sndr deck that signoff wrote,
 with the noise sources set to 130 uV in place of the sizing lines, one core each on a machine that also ran other
 work (scratch runs, working tree of this section's commit). "Pulse phases" replaces the XSPICE logic and its bridges
@@ -413,11 +413,11 @@ to 250 us, and its cases are listed misses in tests/misses until the stops are c
 
 #### 4.4.2 Stops with the preamplified comparator
 
-The comparator's preamplifier (section 4.9) removed the kickback, but not the stops. The following table gives the
-runs of the sndr deck with it (scratch copies of the deck that signoff wrote for the schematic, one core each,
-working tree of this section's commit) and the stops per 1000 periods, counted from the start of the transient. The
-crossings ss_cold_wcs (ss, -40 C, 3.0 V, wcs passives) and ff_hot_bcs (ff, 125 C, 3.0 V, bcs passives) were added
-to a scratch configuration for these runs.
+The comparator's preamplifier removed the kickback, but not the stops. The following table gives the runs of the sndr
+deck with the preamplifier of commit 3e9f328, whose loads were PMOS diodes, and the stops per 1000 periods, counted
+from the start of the transient. They are scratch copies of the deck that signoff wrote for the schematic, one core
+each, and they were not repeated with the present comparator (section 4.9). The crossings ss_cold_wcs (ss, -40 C, 3.0
+V, wcs passives) and ff_hot_bcs (ff, 125 C, 3.0 V, bcs passives) were added to a scratch configuration for these runs.
 
 | Deck form                                        | Corner      | Seed | Largest step | Result                          | Periods run | Stops per 1000 periods |
 |--------------------------------------------------|-------------|------|--------------|---------------------------------|-------------|------------------------|
@@ -647,35 +647,44 @@ about 70 core-minutes, and the 120 minutes on 2 cores.
 
 ### 4.9 Comparator kickback
 
-The comparator's StrongARM latch drew about 0.15 pC into its input gates when PHI1 rose and gave it back when PHI1
-fell. It sat directly on the second OTA's outputs, whose output common mode fell by about 0.55 V at tt and took 134 to
-333 ns to come back, while that OTA's benches verify its summing nodes within VCM +- 0.3 V. sdm2_comp now has a
-preamplifier in front of the latch (sdm2_comp report, section 1): an NMOS pair of 4/2 (m = 4) with PMOS diode
-loads and a tail that mirrors the IBIAS diode, about 2.3 uA at tt. The latch's kick lands on the diode loads, which
-recover it within nanoseconds, and the second OTA sees only the preamplifier's steady input of 0.076 pF. This was
-chosen over holding capacitors, which would have added 0.25 pF or more to the second OTA's load in phase 2 and
-whose common mode the kick would move by about 0.35 V by hand (0.15 pC into 0.25 pF and the latch's
-0.18 pF), and over a smaller input pair, which left 0.33 V at a
-quarter of the area in a loop run at tt and would have cost offset. The latch pair fell from m = 8 to m = 4, since
-the preamplifier divides its offset. The comparator's rows are met at every corner on the extraction (sdm2_comp
-report, section 3), with an offset sigma of 1.88 mV against 3.82 mV before.
+A StrongARM latch draws about 0.15 pC into its input gates when PHI1 rises and gives it back when PHI1 falls. With
+the comparator's latch directly on the second OTA's outputs, their common mode fell by about 0.55 V at tt and took 134
+to 333 ns to come back, while that OTA's benches verify its summing nodes within VCM +- 0.3 V. sdm2_comp therefore has
+a preamplifier in front of the latch (sdm2_comp report, section 1): a PMOS pair of 4/2 (m = 4) with NMOS diode loads
+and a 2.5 uA tail biased from the IBIAS diode through a PMOS diode of its own. The loads are of the latch pair's type,
+so the pair mirrors them and its tail rises to at most 1.09 V while PHI1 is low, and the loads sink the charge that
+this pushes into PP and PN. Over the comp bench PP and PN stay between 81 mV below AVSS and 1.6 V, and the row
+comp_rail_excess holds every net of the comparator within 500 mV of the rails. The second OTA sees only the
+preamplifier's gates, 0.084 pF. A preamplifier was chosen over holding capacitors, which would have added 0.25 pF or
+more to the second OTA's load in phase 2 and whose common mode the kick would move by about 0.35 V by hand (0.15 pC
+into 0.25 pF and the latch's 0.18 pF), and over a smaller input pair, which left 0.33 V at a quarter of the area in a
+loop run at tt and would have cost offset. The latch pair has m = 4, since the preamplifier divides its offset. The
+comparator's rows are met at every corner on the extraction (sdm2_comp report, section 3), with an offset sigma of
+2.10 mV.
 
-The following table gives the kick at the three corners of the circuit review, from core_loop.sp with a 1 ns
-largest step over 30 periods at a DC input of a quarter of full scale (scratch runs, schematic, working tree of
-this section's commit), for the earlier comparator and the preamplified one. The common-mode steps are those of
-X2P and X2N from 3 ns before each PHI1 edge to their extreme within 200 ns (rising) or 8 ns (falling). The
-differential step is the largest change of X2P - X2N within 8 ns after PHI1 falls. The recovery is the last time in
-the phase at which the common mode lies more than 5 mV from its value before the edge, which at tt also holds the
-slow settling of the OTA's common mode that follows phase 2.
+The following table gives the kick at the three corners of the circuit review, from core_loop.sp with a 1 ns largest
+step over 30 periods at a DC input of a quarter of full scale (scratch runs on the schematic), for the comparator
+without a preamplifier as of commit 0d4eb08 and for the present one at commit 6239c91. The common-mode steps are those
+of X2P and X2N from 3 ns before each PHI1 edge to their extreme within 200 ns (rising) or 8 ns (falling), over the 25
+periods after the first 5. The differential step is the largest change of X2P - X2N within 8 ns after PHI1 falls. The
+recovery is the last time in the phase at which the common mode lies more than 5 mV from its value before the edge,
+which at tt also holds the slow settling of the OTA's common mode that follows phase 2.
 
-| Corner               | Comparator     | CM step, PHI1 rising (mV) | CM step, PHI1 falling (mV) | Differential step (mV) | Summing node from VCM in phase 1 (mV) | Recovery (ns) |
-|----------------------|----------------|---------------------------|----------------------------|------------------------|----------------------------------------|---------------|
-| tt, 27 C, 3.3 V      | earlier        | -523 to -558              | +551 to +583               | 17 to 102              | 611                                    | 209 to 333    |
-| tt, 27 C, 3.3 V      | preamplified   | -37 to -56                | +69 to +71                 | 1 to 5                 | 75                                     | 192 to 256    |
-| ss, 125 C, 3.0 V     | earlier        | -430 to -450              | +485 to +495               | 15 to 82               | 497                                    | 175 to 273    |
-| ss, 125 C, 3.0 V     | preamplified   | -28 to -42                | +47 to +53                 | 1 to 8                 | 59                                     | 2 to 7        |
-| ss, -40 C, 3.0 V, wcs | earlier       | -414 to -439              | +449 to +461               | 19 to 91               | 492                                    | 134 to 312    |
-| ss, -40 C, 3.0 V, wcs | preamplified  | -27 to -49                | +49 to +53                 | 1 to 11                | 70                                     | 1 to 4        |
+| Corner                    | Comparator         | CM step, PHI1 rising (mV) | CM step, PHI1 falling (mV) | Differential step (mV) | Summing node from VCM in phase 1 (mV) | Recovery (ns) |
+|---------------------------|--------------------|---------------------------|----------------------------|------------------------|----------------------------------------|---------------|
+| tt, 27 C, 3.3 V           | no preamplifier    | -523 to -558              | +551 to +583               | 17 to 102              | 611                                    | 209 to 333    |
+| tt, 27 C, 3.3 V           | present            | +5.2 to +5.6              | +6.4 to +9.7               | 0.8 to 6.4             | 9.6                                    | 189 to 256    |
+| ss, 125 C, 3.0 V          | no preamplifier    | -430 to -450              | +485 to +495               | 15 to 82               | 497                                    | 175 to 273    |
+| ss, 125 C, 3.0 V, wcs     | present            | +3.9 to +4.3              | +8.0 to +9.1               | 0.9 to 3.6             | 8.2                                    | none          |
+| ss, -40 C, 3.0 V, wcs     | no preamplifier    | -414 to -439              | +449 to +461               | 19 to 91               | 492                                    | 134 to 312    |
+| ss, -40 C, 3.0 V, wcs     | present            | +3.5 to +4.0              | +5.4 to +8.6               | 0.8 to 5.2             | 7.8                                    | none          |
+
+With the present comparator the kick at PHI1 rising is a fall of 2.9 to 4.1 mV that is gone within about 2 ns, and
+the extreme within 200 ns is the rise of the OTA's own common mode after phase 2, 114 to 192 ns after the edge. The
+tt recovery follows that rise, which lies near the 5 mV line, and at the ss corners the common mode never leaves 5 mV
+("none"). The summing-node figure holds the movement of the core's VCM node, 16 to 19 mV peak to peak. PP and PN stay
+between 0.35 and 1.87 V at all three corners in these runs. The analysis is build/scratch/kick/kick.py (not
+committed), and one figure of each kind was checked by hand from the samples.
 
 The row ota2_sum_excursion of signoff/sdm.toml holds the second OTA's summing nodes within 300 mV of VCM in the loop
 at every corner. Its bench (benches/loop.sp, run by benches/loop_run.tcl in signoff's command form, because
@@ -685,16 +694,16 @@ and the comparator and the schematic of the core. It steps at 2 ns, because at 1
 stopped (section 4.4.2). benches/loop_post.tcl reads the 80 periods after the first 20 and prints s2_excursion_mv,
 which it holds to within 10 uV of ngspice's own vecmax of the same vectors, x2_kick_mv (the largest common-mode fall
 within 50 ns after PHI1 rises) and dout_mean. tests/loop_post.test holds it to tables with known excursions and
-kicks. The following table gives the figures of `signoff sim signoff/sdm.toml loop` (working tree of this section's
-commit).
+kicks. The following table gives the figures of `signoff run signoff/sdm.toml -j 5 --only drc,lvs,pex,spec,faults -v`
+at commit 6239c91.
 
 | Figure           | tt     | ss_hot | ff_cold | sf_cold | fs_hot | ss_hot_bcs | ff_cold_wcs |
 |------------------|--------|--------|---------|---------|--------|------------|-------------|
-| s2_excursion_mv  | 170.82 | 178.32 | 172.32  | 177.50  | 167.97 | 165.95     | 174.77      |
-| x2_kick_mv       | 58.55  | 45.61  | 74.05   | 53.03   | 64.07  | 44.81      | 75.58       |
+| s2_excursion_mv  | 168.89 | 175.47 | 170.35  | 173.88  | 166.23 | 163.29     | 177.16      |
+| x2_kick_mv       | 6.246  | 6.28   | 6.679   | 6.056   | 6.747  | 6.071      | 6.774       |
 | dout_mean        | 0.6962 | 0.6962 | 0.6962  | 0.6962  | 0.6962 | 0.6962     | 0.6962      |
 
-The largest excursion, 178 mV, comes from the charge that phase 2 brings onto the summing nodes, not from the
+The largest excursion, 177 mV, comes from the charge that phase 2 brings onto the summing nodes, not from the
 comparator. It lies inside the +-0.3 V that the second OTA's benches verify, so those benches were not widened.
 
 ## 5. Sub-cells drawn
@@ -705,7 +714,7 @@ The following table lists the sub-cells that are drawn, with their reports.
 |-----------|-------------------------------------------------------------------------|------------------|
 | sdm2_ota1 | First integrator's OTA, 75 uA                                           | sdm2_ota1 report |
 | sdm2_ota2 | Second integrator's OTA, same topology at about half the current, 40 uA | sdm2_ota2 report |
-| sdm2_comp | Clocked comparator, preamplifier, StrongARM latch and NOR SR latch, about 3.8 uA at tt | sdm2_comp report |
+| sdm2_comp | Clocked comparator, preamplifier, StrongARM latch and NOR SR latch, about 6.2 uA at tt | sdm2_comp report |
 
 Both OTAs come from one layout script (layout/sdm2_ota.tcl) driven by a size table in layout/sdm2_ota1.tcl and
 layout/sdm2_ota2.tcl. The comparator is drawn by layout/sdm2_comp.tcl, which uses the same helpers. Every drawn cell
@@ -713,4 +722,4 @@ is judged by signoff on the project's own extraction (extract/extract.tcl), in w
 m and shorted dummies are dropped. The second integrator's load, as the benches model it, is Cs2 = 0.5 pF,
 Cf2 = 1 pF, 0.1 pF at each summing node, and at each output 0.3 pF in phase 1 and 0.2 pF in phase 2 for the wiring
 and the comparator's input. That input was 0.18 pF while the earlier comparator evaluated and 0.06 pF in reset, and
-is 0.076 pF in both states behind the preamplifier (sdm2_comp report, section 3), so the benches' loads still cover it.
+is 0.084 pF in both states behind the preamplifier (sdm2_comp report, section 3), so the benches' loads still cover it.

@@ -13,7 +13,7 @@ node, and each output drives 0.1 pF of wiring and the comparator's input. In pha
 integrator's output and is off this OTA's summing node, and in phase 2 it is on it. The comparator evaluates in
 phase 1 and is reset in phase 2. The comparator of the time these loads were set had an extracted input
 capacitance of 0.18 pF and 0.06 pF in those states, and the bench therefore loads each output with 0.3 pF in phase 1
-and 0.2 pF in phase 2. The comparator now has a preamplifier whose input is 0.076 pF in both states (sdm2_comp report,
+and 0.2 pF in phase 2. The comparator now has a preamplifier whose input is 0.084 pF in both states (sdm2_comp report,
 section 3), so these loads are larger than the loop's, and the bench was not changed. With this
 lighter load the OTA runs at about half the current of sdm2_ota1. The mirror keeps the bias branch at 5 uA and halves every other branch, the
 input pair and the second stage have half the units, and the Miller capacitors are 25 × 25 um with 1/40 nulling
