@@ -314,9 +314,9 @@ proc comp::draw_top {file} {
     set x_tv  [expr {$input_outer + $clear}]
 
     # preamplifier pair halves as the latch pair's, loads on the latch's
-    # gate tracks, tail on the axis
-    # The pmos pair's well lies outside its ring, and its buses end at the
-    # ring, so the halves go in by the well's margin.
+    # gate tracks, tail on the axis. The pmos pair's well lies outside its
+    # ring and its buses end at the ring, so the halves go in by the well's
+    # margin.
     set x_pre        [expr {$e_pair - [lindex [dict get $blocks preamp_pair pins B] 1]}]
     set preamp_outer [expr {$x_pre + $w(preamp_pair)}]
     set x_pin        [expr {$x_pre + [ota::half $w(preamp_pair)]}]

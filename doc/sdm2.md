@@ -625,22 +625,25 @@ at ss_hot, and `gmin=1e-10`, which was set while the stops were sought and is ke
 a part in 1e4 a cycle against the part in 1e3 that the first OTA's finite gain already loses. Its
 effect on SNDR was not measured.
 
-The following table restates the budget with the preamplified comparator. The CI row is a clean-clone run of the
-commit that added the loop bench and the stop decks, with an empty HOME and held to cores 0 and 1 by taskset (commit 17b8016, which holds both).
-The 8-core run was not made. The sndr and ripple rows are projected from the whole
+The following table restates the budget with the present comparator (section 4.9). The CI row is a clean-clone run
+of commit c4eeff2, with an empty HOME and held to cores 0 and 1 by taskset. The 8-core run was not made. The sndr and ripple rows are projected from the whole
 records of section 4.4.2 at 50 ns (0.463 to 0.491 core-s a cycle), 8448 periods a sndr record and 4352 a ripple
 record, and assume that the transient runs through, which it does not yet at ff_cold (section 4.4.2).
 
 | Step                                                         | Runs | Core-minutes      | Wall, 2 cores | Wall, 8 cores |
 |--------------------------------------------------------------|------|-------------------|---------------|---------------|
-| Layouts, netlists, extractions and `make test` (tests/stops.test about 4.5 core-minutes) |  |            | about 7 min   | not run       |
-| signoff drc, lvs, pex, lef and rebuilt                       | 3 cells drawn |          | 32 s          | not run       |
-| signoff spec: ota, ota1, ota2, comp, noise and loop at 7 corners | 6 benches |             | 12 min 17 s   | not run       |
-| signoff faults                                               | 5 run |                   | 66 s          | not run       |
-| CI as it runs now                                            |      |                   | 21 min 3 s    | not run       |
+| Layouts, netlists, extractions and `make test` (tests/stops.test about 4.5 core-minutes) |  |            | about 12 min  | not run       |
+| signoff drc, lvs, pex, lef and rebuilt                       | 3 cells drawn |          | 36 s          | not run       |
+| signoff spec: ota, ota1, ota2, comp, noise and loop at 7 corners | 6 benches | 39 (loop 30) | 22 min 1 s    | not run       |
+| signoff faults                                               | 5 run |                   | 152 s         | not run       |
+| CI as it runs now                                            |      |                   | 38 min 3 s    | not run       |
 | sndr, tt ss_hot ff_cold, 50 ns (projected)                   | 3    | 65 to 69 each     |               | about 70      |
 | ripple, 4352 periods, tt ss_hot ff_cold (projected)          | 3    | 34 to 36 each     |               |               |
-| CI with sndr and ripple (projected)                          |      | about 310 more    | about 180 min | about 75 min  |
+| CI with sndr and ripple (projected)                          |      | about 310 more    | about 195 min | about 75 min  |
+
+Spec took 12 min 17 s in the clean-clone run of commit 17b8016 and 22 min 1 s in this one. The loop bench at tt took
+273 core-s with the comparator of commit 3e9f328 and 278 core-s with the present one (`signoff sim` on one core each,
+side by side), so the comparator does not explain the difference, and its cause was not found.
 
 CI with both long benches would thus still pass the 60 minutes on 8 cores, because one sndr record alone takes
 about 70 core-minutes, and the 120 minutes on 2 cores.

@@ -249,7 +249,12 @@ stuck at 0.
 
 ## 6. CI
 
+.ci/run on a clean clone of commit c4eeff2, which holds this revision and its documents, with HOME empty and the run
+held to cores 0 and 1 by taskset, exited 0 with 646 tests passed, 0 failed, and SIGNOFF OPEN in 38 min 3 s. Of the
+signoff groups, drc took 27 s, lvs 5 s, pex 4 s, spec 1321 s and faults 152 s. Every comparator row passed there,
+and the fault comp_reset_removed was caught. By the run folders' file times, the comp bench's 27 runs took 272 s
+of one core together (at most 14 s each) and the loop bench's seven runs 1778 s (at most 319 s). Each comp run
+writes a binary raw file of about 5.8 MB for the rail excess, which stays in build/.
+
 The run of section 3.1, with five jobs on an 8-core machine that also ran other work, took 818 s for spec and 73 s
-for faults. The comp bench adds 27 runs to spec (seven corners and 20 mismatch samples), and each
-writes a binary raw file of about 5.8 MB for the rail excess, which stays in build/. The fault comp_reset_removed
-adds seven more runs.
+for faults.
