@@ -324,21 +324,16 @@ proc common {p n} {
 proc rail_excess {} {
     set pattern "^v\\((xdut\\.\[^.\]+|avdd|[join $::ports |])\\)\$"
     set vectors [raw [file join $::folder comp_nodes.raw] $pattern]
-    set nets {}
-    foreach name [dict keys $vectors] {
-        if {[string match v(xdut.*) $name]} {
-            lappend nets $name
-        }
-    }
+    set nets [dict keys [dict filter $vectors key v(xdut.*)]]
     if {[llength $nets] == 0} {
         fail "comp_nodes.raw holds no net inside the comparator"
     }
-    foreach port $::ports {
-        lappend nets v($port)
-    }
-    foreach name [concat v(avdd) $nets] {
+    foreach name [concat v(avdd) [lmap port $::ports {string cat v($port)}]] {
         if {![dict exists $vectors $name]} {
             fail "comp_nodes.raw holds no $name"
+        }
+        if {$name ne "v(avdd)"} {
+            lappend nets $name
         }
     }
 

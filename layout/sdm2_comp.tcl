@@ -334,8 +334,11 @@ proc comp::draw_top {file} {
     if {$x_bias + max($w(bias_n), $w(bias_p)) > $x_pin - 150 - $clear} {
         ota::fail "bias blocks reach the INN and INP lines"
     }
-    if {abs($x_dn - $x_vbn) < 1000 || abs($x_dn - $x_tg) < 600 && $x_dn != $x_tg} {
-        ota::fail "VBP track of the bias NMOS is too close to a gate track"
+    if {abs($x_dn - $x_vbn) < 1000} {
+        ota::fail "VBP track of the bias NMOS is too close to its VBN track"
+    }
+    if {$x_dn != $x_tg && abs($x_dn - $x_tg) < 600} {
+        ota::fail "VBP track of the bias NMOS neither meets nor clears the tail's gate track"
     }
     if {$x_load < $n_gap / 2} {
         ota::fail "preamplifier loads overlap at the axis"
