@@ -372,10 +372,11 @@ not built yet names the part that it waits for, and its rows stand in signoff/pe
        solution back after a failed step. The sparse solve makes no NaN or inf
      - high
      - None found that a bench can use: the cure lies in ngspice (restore the last solution before a retry, which
-       a test copy showed to run through) or in the model's limiting. Three attempts are recorded: the preamplified
-       comparator, pivrel 0.1 at 50 ns (two whole records of seven, tt at seed 2 at 82.515 dB and ff_hot_bcs at 79.011 dB) and pivrel 0.1 at
-       10 ns (ff_cold stopped at 26.4 us). The sndr deck keeps its 2 ns step, and the sndr, fft_gap and
-       sndr_stretch rows stay in signoff/pending
+       a test copy showed to run through) or in the model's limiting. Three attempts are recorded, all with the
+       comparator of commit 3e9f328 (PMOS loads): its preamplifier, pivrel 0.1 at 50 ns (two whole records of
+       seven, tt at seed 2 at 82.515 dB and ff_hot_bcs at 79.011 dB) and pivrel 0.1 at 10 ns (ff_cold stopped at
+       26.4 us). With the present comparator the loop's transient also stops, and no whole record of it has been
+       had. The sndr deck keeps its 2 ns step, and the sndr, fft_gap and sndr_stretch rows stay in signoff/pending
      - tests/stops.test with three decks that stop (listed misses stops-1 to stops-3), the mechanism and the table
        of stops per 1000 periods in the sdm2 design note, sections 4.4.1 and 4.4.2
    * - L8

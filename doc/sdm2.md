@@ -547,7 +547,9 @@ that signoff wrote, with only the seed or the largest step changed, and benches/
 (working tree of this section's commit, outside CI). The first ss_hot run at 10 ns ran its transient through, but
 its control script still read the period from a plot that the noise sizing had left behind, so it wrote no
 record. That bug is mended in the deck, and tests/sndr_deck.test and a square-wave copy of the signoff deck with
-its sizing lines read 9.542 dB on the mended script.
+its sizing lines read 9.542 dB on the mended script. The first twelve rows are of the comparator before its
+preamplifier, and the last two of the comparator of commit 3e9f328, whose preamplifier had PMOS diode loads. With
+the present comparator the loop's transient also stops, and no whole record of it has been had.
 
 | Run                    | Corner  | Largest step | Seed | sig_n (uV) | sndr_db | fft_gap_db | Core-minutes | Result                     |
 |------------------------|---------|--------------|------|------------|---------|------------|--------------|----------------------------|
@@ -563,8 +565,8 @@ its sizing lines read 9.542 dB on the mended script.
 | signoff                | ff_cold | 10 ns        | 1    | 100, fixed |         |            | under 1      | stopped at 22.0 us         |
 | signoff                | ff_cold | 2 ns         | 1    | 119.81     |         |            | 1.7          | stopped at 87.9 us         |
 | copy, trtol 1          | ff_cold | 2 ns         | 1    | 119.81     |         |            | over 130     | running when this was written, not stopped |
-| copy, preamplified comparator, pivrel 0.1 | ff_hot_bcs | 50 ns | 1 | 154.88 | 79.011 | 0.000 | 65.2 | ran (section 4.4.2) |
-| copy, preamplified comparator, pivrel 0.1 | tt | 50 ns | 2 | 129.85 | 82.515 | 0.000 | 69.1 | ran (section 4.4.2) |
+| copy, comparator of commit 3e9f328 (PMOS loads), pivrel 0.1 | ff_hot_bcs | 50 ns | 1 | 154.88 | 79.011 | 0.000 | 65.2 | ran (section 4.4.2) |
+| copy, comparator of commit 3e9f328 (PMOS loads), pivrel 0.1 | tt | 50 ns | 2 | 129.85 | 82.515 | 0.000 | 69.1 | ran (section 4.4.2) |
 
 The ff_cold run at 10 ns used the deck before its sources were sized, with a fixed 100 uV. The row for ff_cold thus
 has three recorded attempts and no record, and it stays unmet in signoff/pending. At tt four seeds give 81.9 to
