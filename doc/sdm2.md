@@ -548,8 +548,8 @@ that signoff wrote, with only the seed or the largest step changed, and benches/
 its control script still read the period from a plot that the noise sizing had left behind, so it wrote no
 record. That bug is mended in the deck, and tests/sndr_deck.test and a square-wave copy of the signoff deck with
 its sizing lines read 9.542 dB on the mended script. The first twelve rows are of the comparator before its
-preamplifier, and the last two of the comparator of commit 3e9f328, whose preamplifier had PMOS diode loads. With
-the present comparator the loop's transient also stops, and no whole record of it has been had.
+preamplifier, and the last two name theirs. With the present comparator the loop's transient also stops, and no
+whole record of it has been had.
 
 | Run                    | Corner  | Largest step | Seed | sig_n (uV) | sndr_db | fft_gap_db | Core-minutes | Result                     |
 |------------------------|---------|--------------|------|------------|---------|------------|--------------|----------------------------|
